@@ -1,0 +1,227 @@
+* ==============================================================================
+* lastemp_core.spice : PTAT core, tap string and trim multiplexers
+* ==============================================================================
+* Sizes cite the operating point of the typical core run (make core) and the
+* gm/ID, matching and leakage tables (make tables). I is the PTAT unit current,
+* 0.45 uA at 27 C typical.
+
+* ------------------------------------------------------------------------------
+* Eight rhigh units in series
+* ------------------------------------------------------------------------------
+.subckt lastemp_rseg8 top bot sub
+xr1 bot n1  sub rhigh w=2u l=11u
+xr2 n1  n2  sub rhigh w=2u l=11u
+xr3 n2  n3  sub rhigh w=2u l=11u
+xr4 n3  n4  sub rhigh w=2u l=11u
+xr5 n4  n5  sub rhigh w=2u l=11u
+xr6 n5  n6  sub rhigh w=2u l=11u
+xr7 n6  n7  sub rhigh w=2u l=11u
+xr8 n7  top sub rhigh w=2u l=11u
+.ends lastemp_rseg8
+
+* ------------------------------------------------------------------------------
+* Trim bit buffer
+* ------------------------------------------------------------------------------
+* The pin drives one small gate; the multiplexer sees only local levels.
+.subckt lastemp_trimbuf vdd vss pin bit bitn
+xn1 bitn pin vss vss sg13_lv_nmos w=0.3u l=0.13u   ; static levels only, minimum size
+xp1 bitn pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn2 bit  bitn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp2 bit  bitn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends lastemp_trimbuf
+
+* ------------------------------------------------------------------------------
+* Two-way transmission-gate multiplexer
+* ------------------------------------------------------------------------------
+* No DC current flows through a switch, so only leakage matters: the taps
+* lie between 0.3 and 0.8 V, where the pair conducts at 1.08 V.
+.subckt lastemp_mux2 vdd vss sel seln in0 in1 out
+xn0 in0 seln out vss sg13_lv_nmos w=0.3u l=0.13u
+xp0 in0 sel  out vdd sg13_lv_pmos w=0.3u l=0.13u
+xn1 in1 sel  out vss sg13_lv_nmos w=0.3u l=0.13u
+xp1 in1 seln out vdd sg13_lv_pmos w=0.3u l=0.13u
+.ends lastemp_mux2
+
+* ------------------------------------------------------------------------------
+* Sixteen-way binary tree, bit 0 at the leaves
+* ------------------------------------------------------------------------------
+.subckt lastemp_mux16 vdd vss b0 b0n b1 b1n b2 b2n b3 b3n
++ in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out
+xl0a vdd vss b0 b0n in0  in1  m0a lastemp_mux2
+xl0b vdd vss b0 b0n in2  in3  m0b lastemp_mux2
+xl0c vdd vss b0 b0n in4  in5  m0c lastemp_mux2
+xl0d vdd vss b0 b0n in6  in7  m0d lastemp_mux2
+xl0e vdd vss b0 b0n in8  in9  m0e lastemp_mux2
+xl0f vdd vss b0 b0n in10 in11 m0f lastemp_mux2
+xl0g vdd vss b0 b0n in12 in13 m0g lastemp_mux2
+xl0h vdd vss b0 b0n in14 in15 m0h lastemp_mux2
+
+xl1a vdd vss b1 b1n m0a m0b m1a lastemp_mux2
+xl1b vdd vss b1 b1n m0c m0d m1b lastemp_mux2
+xl1c vdd vss b1 b1n m0e m0f m1c lastemp_mux2
+xl1d vdd vss b1 b1n m0g m0h m1d lastemp_mux2
+
+xl2a vdd vss b2 b2n m1a m1b m2a lastemp_mux2
+xl2b vdd vss b2 b2n m1c m1d m2b lastemp_mux2
+
+xl3  vdd vss b3 b3n m2a m2b out lastemp_mux2
+.ends lastemp_mux16
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+.subckt lastemp_core vdd vss tc0 tc1 tc2 tc3 th0 th1 th2 th3 tap_cold tap_hot nbias
+
+* beta multiplier pair, K = 8
+* 48u x 6u unit: IC near 0.1 at I, sigma(dVT) 0.24 mV against 58 mV on R1.
+* Sources sit on src (about 1.8 V_R1) so that the follower sink keeps its
+* drain above 0.1 V when the long NMOS threshold falls near zero (ff, 125 C).
+xm1  c1 ng src   vss sg13_lv_nmos w=48u l=6u
+xm2a c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+xm2b c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+xm2c c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+xm2d c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+xm2e c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+xm2f c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+xm2g c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+xm2h c2 ng r1top vss sg13_lv_nmos w=48u l=6u
+
+* cascodes
+* Both drains are held near 0.3 V, 6.8 UT or more at every corner. Without
+* them M2 follows vdd and its output conductance (0.4 /V in weak inversion)
+* moves V_R1 by 4.6 % over the supply range.
+xc1 dr1 vcas c1 vss sg13_lv_nmos w=5u l=10u
+xc2 pg  vcas c2 vss sg13_lv_nmos w=10u l=10u
+
+* R1, 13 units, and the source resistor, 6 units
+xr1a r1top r1m   vss lastemp_rseg8
+xr1b r1m   r1u1  vss rhigh w=2u l=11u
+xr1c r1u1  r1u2  vss rhigh w=2u l=11u
+xr1d r1u2  r1u3  vss rhigh w=2u l=11u
+xr1e r1u3  r1u4  vss rhigh w=2u l=11u
+xr1f r1u4  src   vss rhigh w=2u l=11u
+xrs1 src   rs1   vss rhigh w=2u l=11u
+xrs2 rs1   rs2   vss rhigh w=2u l=11u
+xrs3 rs2   rs3   vss rhigh w=2u l=11u
+xrs4 rs3   rs4   vss rhigh w=2u l=11u
+xrs5 rs4   rs5   vss rhigh w=2u l=11u
+xrs6 rs5   vss   vss rhigh w=2u l=11u
+
+* PMOS mirrors, 1:1
+* L = 20u for matching at fixed current (0.3 % per pair). W = 5u keeps the
+* gate node light enough for the core to settle in 7 us at the slow corner.
+xm3 pg   pg vdd vdd sg13_lv_pmos w=5u l=20u
+xm4 dr1  pg vdd vdd sg13_lv_pmos w=5u l=20u
+xm5 s132 pg vdd vdd sg13_lv_pmos w=5u l=20u
+
+* level shift for the M1 gate
+* A 0.15u x 2u follower drops 0.35 to 0.5 V, which keeps the cascode on M1
+* saturated at 125 C on the fast corner.
+xsf vdd dr1 ng  vss sg13_lv_nmos w=0.15u l=4u
+xsk ng  vcas vss vss sg13_lv_nmos w=0.5u l=20u   ; follower sink, 0.1 to 0.4 uA
+
+* follower bypass
+* The follower drives 10 pF of pair gates, a pole inside the M1 loop, and the
+* core rang at 80 mV on the taps without it. 0.3 pF holds every corner.
+xcf dr1 ng cap_cmim w=14u l=14u
+
+* cascode bias
+xm6 vcas pg vdd vdd sg13_lv_pmos w=5u l=20u
+xcb vcas vcas src vss sg13_lv_nmos w=0.5u l=10u  ; strong inversion, VGS 0.4 V at I
+
+* bias output
+* I/4 per square, near 0.12 uA per square at 27 C, with its source on vss.
+xm7 nbias pg vdd vdd sg13_lv_pmos w=1.25u l=20u
+xnb nbias nbias vss vss sg13_lv_nmos w=6u l=6u
+
+* start-up
+* The injector pulls pg towards ng until the mirrors carry current, which
+* vcas senses. Running, its gate is near 0 V and its source at ng (0.15 V or
+* more), so its off current stays far below 0.1 % of I at 80 C even at the
+* off-current limit. Sensing ng instead let the injected charge end the kick.
+xpu sense vss vdd vdd sg13_lv_pmos w=0.15u l=40u    ; weak pull-up, tens of nA
+xsn sense vcas vss vss sg13_lv_nmos w=1u l=1u       ; vcas 0.55 V or more once running
+xinj pg sense ng vss sg13_lv_nmos w=1u l=0.13u      ; short channel, VT 0.4 V
+
+* tap string, 132 units from vss
+xsa01 s008 vss  vss lastemp_rseg8
+xsa02 s016 s008 vss lastemp_rseg8
+xsa03 s024 s016 vss lastemp_rseg8
+xsa04 s032 s024 vss lastemp_rseg8
+xsa05 s040 s032 vss lastemp_rseg8
+xsa06 s048 s040 vss lastemp_rseg8
+xsa07 s056 s048 vss lastemp_rseg8
+xsa08 s064 s056 vss lastemp_rseg8
+xsa09 s072 s064 vss lastemp_rseg8
+xsa10 s080 s072 vss lastemp_rseg8
+xr081 s080 s081 vss rhigh w=2u l=11u
+xr082 s081 s082 vss rhigh w=2u l=11u
+xr083 s082 s083 vss rhigh w=2u l=11u
+xr084 s083 s084 vss rhigh w=2u l=11u
+xr085 s084 s085 vss rhigh w=2u l=11u
+xr086 s085 s086 vss rhigh w=2u l=11u
+xr087 s086 s087 vss rhigh w=2u l=11u
+
+* hot taps, s087 to s102
+xr088 s087 s088 vss rhigh w=2u l=11u
+xr089 s088 s089 vss rhigh w=2u l=11u
+xr090 s089 s090 vss rhigh w=2u l=11u
+xr091 s090 s091 vss rhigh w=2u l=11u
+xr092 s091 s092 vss rhigh w=2u l=11u
+xr093 s092 s093 vss rhigh w=2u l=11u
+xr094 s093 s094 vss rhigh w=2u l=11u
+xr095 s094 s095 vss rhigh w=2u l=11u
+xr096 s095 s096 vss rhigh w=2u l=11u
+xr097 s096 s097 vss rhigh w=2u l=11u
+xr098 s097 s098 vss rhigh w=2u l=11u
+xr099 s098 s099 vss rhigh w=2u l=11u
+xr100 s099 s100 vss rhigh w=2u l=11u
+xr101 s100 s101 vss rhigh w=2u l=11u
+xr102 s101 s102 vss rhigh w=2u l=11u
+
+xsb01 s110 s102 vss lastemp_rseg8
+xr111 s110 s111 vss rhigh w=2u l=11u
+xr112 s111 s112 vss rhigh w=2u l=11u
+xr113 s112 s113 vss rhigh w=2u l=11u
+xr114 s113 s114 vss rhigh w=2u l=11u
+xr115 s114 s115 vss rhigh w=2u l=11u
+xr116 s115 s116 vss rhigh w=2u l=11u
+xr117 s116 s117 vss rhigh w=2u l=11u
+
+* cold taps, s117 to s132
+xr118 s117 s118 vss rhigh w=2u l=11u
+xr119 s118 s119 vss rhigh w=2u l=11u
+xr120 s119 s120 vss rhigh w=2u l=11u
+xr121 s120 s121 vss rhigh w=2u l=11u
+xr122 s121 s122 vss rhigh w=2u l=11u
+xr123 s122 s123 vss rhigh w=2u l=11u
+xr124 s123 s124 vss rhigh w=2u l=11u
+xr125 s124 s125 vss rhigh w=2u l=11u
+xr126 s125 s126 vss rhigh w=2u l=11u
+xr127 s126 s127 vss rhigh w=2u l=11u
+xr128 s127 s128 vss rhigh w=2u l=11u
+xr129 s128 s129 vss rhigh w=2u l=11u
+xr130 s129 s130 vss rhigh w=2u l=11u
+xr131 s130 s131 vss rhigh w=2u l=11u
+xr132 s131 s132 vss rhigh w=2u l=11u
+
+* trim bits
+xbc0 vdd vss tc0 bc0 bc0n lastemp_trimbuf
+xbc1 vdd vss tc1 bc1 bc1n lastemp_trimbuf
+xbc2 vdd vss tc2 bc2 bc2n lastemp_trimbuf
+xbc3 vdd vss tc3 bc3 bc3n lastemp_trimbuf
+xbh0 vdd vss th0 bh0 bh0n lastemp_trimbuf
+xbh1 vdd vss th1 bh1 bh1n lastemp_trimbuf
+xbh2 vdd vss th2 bh2 bh2n lastemp_trimbuf
+xbh3 vdd vss th3 bh3 bh3n lastemp_trimbuf
+
+* cold multiplexer, code k selects s117 + k (k - 8 steps from s125)
+xmc vdd vss bc0 bc0n bc1 bc1n bc2 bc2n bc3 bc3n
++ s117 s118 s119 s120 s121 s122 s123 s124 s125 s126 s127 s128 s129 s130 s131 s132
++ tap_cold lastemp_mux16
+
+* hot multiplexer, code k selects s102 - k (8 - k steps from s094)
+xmh vdd vss bh0 bh0n bh1 bh1n bh2 bh2n bh3 bh3n
++ s102 s101 s100 s099 s098 s097 s096 s095 s094 s093 s092 s091 s090 s089 s088 s087
++ tap_hot lastemp_mux16
+.ends lastemp_core

@@ -1,0 +1,231 @@
+# ==============================================================================
+# test_measure.py : known answers for the bench measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from lastemp import measure
+
+VDD = 1.2
+
+
+def write_wrdata(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def step(temps, at, rising):
+    """A flag that switches between rails at temperature at."""
+    high = temps > at if rising else temps < at
+    return np.where(high, VDD, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "sweep.txt"
+    write_wrdata(path, ["temp-sweep", "v(flag)"], [np.array([1.0, 2.0]), np.array([0.0, 1.2])])
+    data = measure.read_wrdata(path)
+    assert list(data["v(flag)"]) == [0.0, 1.2]
+    assert measure.column(data, r"temp-sweep")[1] == 2.0
+
+
+@pytest.mark.parametrize("text", ["", "temp-sweep v(flag)\n", "a b\n1.0 x\n", "a b\n1.0 2.0 3.0\n",
+                                  "a b\n1.0 nan\n"])
+def test_read_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def trim_log(codes=range(16), choice="trim_choice 7 9"):
+    lines = []
+    for code in codes:
+        lines.append(f"trim_cold {code} {0.5 + 0.004 * code:.6f} 0.4995")
+        lines.append(f"trim_hot {code} {0.48 - 0.005 * code:.6f} 0.4995")
+    if choice:
+        lines.append(choice)
+    return "\n".join(lines) + "\n"
+
+
+def test_read_trim_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("noise line\n" + trim_log())
+    readings, choice = measure.read_trim_log(path)
+    assert choice == (7, 9)
+    assert readings["cold"][0][3] == pytest.approx(0.512)
+    assert readings["hot"][0][3] == pytest.approx(0.465)
+
+
+@pytest.mark.parametrize("text", [trim_log(codes=range(15)), trim_log(choice=""),
+                                  trim_log(choice="trim_choice 7 x")])
+def test_read_trim_log_incomplete(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_trim_log(path)
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def test_nearest_code():
+    taps = 0.5 + 0.005 * np.arange(16)
+    assert measure.nearest_code(taps, 0.5352) == 7
+    assert measure.nearest_code(taps[::-1], 0.5352) == 8
+
+
+def test_nearest_code_needs_sixteen():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code(np.ones(15), 1.0)
+
+
+def test_code_law_exact_and_swapped():
+    step_size = 1 / 125
+    taps = 0.6 * (1 + (np.arange(16) - 8) * step_size)
+    assert measure.code_law_error_pct(taps, step_size, +1) == pytest.approx(0.0, abs=1e-9)
+
+    # the hot bus counts down, so the same taps read against it are off by 2 steps per code
+    assert measure.code_law_error_pct(taps, step_size, -1) == pytest.approx(16 * step_size * 100)
+
+    # bits 0 and 1 swapped: code 1 reads the tap of code 2
+    swapped = taps[[0, 2, 1, 3, 4, 6, 5, 7, 8, 10, 9, 11, 12, 14, 13, 15]]
+    assert measure.code_law_error_pct(swapped, step_size, +1) == pytest.approx(step_size * 100)
+
+
+# ------------------------------------------------------------------------------
+# Trip points
+# ------------------------------------------------------------------------------
+
+def test_edges_direction_and_place():
+    temps = np.arange(27.0, 126.0, 1.0)
+    flag = step(temps, 80.3, rising=False)
+    assert measure.edges(temps, flag, VDD / 2) == [(80.5, -1)]
+
+
+def test_one_edge_rejects_wrong_direction_and_count():
+    temps = np.arange(27.0, 126.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.one_edge(temps, step(temps, 80.3, rising=False), VDD / 2, +1)
+    double = np.where((temps > 60) & (temps < 90), VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.one_edge(temps, double, VDD / 2, -1)
+    with pytest.raises(measure.MeasureError):
+        measure.one_edge(temps, np.zeros_like(temps), VDD / 2, -1)
+
+
+def test_trip_points_and_errors():
+    up = np.arange(-40.0, 126.0, 0.5)
+    down = up[::-1]
+    flag_up = np.where((up > -6.2) & (up < 82.1), VDD, 0.0)
+    flag_down = np.where((down > -9.1) & (down < 77.3), VDD, 0.0)
+    cold_fall, cold_rise, hot_rise, hot_fall = measure.trip_points((up, flag_up), (down, flag_down), VDD)
+    assert cold_fall == pytest.approx(-9.25)
+    assert cold_rise == pytest.approx(-6.25)
+    assert hot_rise == pytest.approx(82.25)
+    assert hot_fall == pytest.approx(77.25)
+    assert measure.trip_errors(cold_fall, hot_rise) == pytest.approx((0.75, 2.25))
+    assert measure.hysteresis(cold_fall, cold_rise, hot_rise, hot_fall) == pytest.approx(3.0)
+
+
+def test_worst_abs_both_orders():
+    assert measure.worst_abs(-4.0, 2.0) == 4.0
+    assert measure.worst_abs(2.0, -4.0) == 4.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst_abs()
+
+
+def test_hysteresis_picks_smaller_both_orders():
+    assert measure.hysteresis(-10.0, -7.0, 81.0, 76.0) == pytest.approx(3.0)
+    assert measure.hysteresis(-10.0, -5.0, 81.0, 78.0) == pytest.approx(3.0)
+
+
+def test_states():
+    assert measure.states_ok((VDD, 0.0, VDD), 27, VDD)
+    assert not measure.states_ok((VDD, 0.0, 0.0), 27, VDD)
+    assert measure.states_ok((VDD, VDD, 0.0), 125, VDD)
+    assert measure.states_ok((0.0, 0.0, 0.0), -40, VDD)
+    assert not measure.states_ok((0.0, 0.0, 0.6), -40, VDD)
+
+
+def test_level_at_needs_a_point():
+    temps = np.array([-40.0, 0.0, 40.0])
+    assert measure.level_at(temps, np.array([1.0, 2.0, 3.0]), 0.2) == 2.0
+    with pytest.raises(measure.MeasureError):
+        measure.level_at(temps, np.array([1.0, 2.0, 3.0]), 20.0)
+
+
+# ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+def power_up_case(temp, tap_settle_us=8.0, flag_at_us=14.0, dead=False):
+    time = np.linspace(0, 40e-6, 2001)
+    taps_27 = (0.56, 0.43)
+    law = measure.TAP_LAW[temp]
+    settle = np.clip(time / (tap_settle_us * 1e-6), 0, 1)
+    scale = 0.0 if dead else 1.0
+    taps = [scale * tap * law * settle for tap in taps_27]
+    cold_ok, hot_ok, flag_state = measure.expected_states(temp)
+    on = time > tap_settle_us * 1e-6
+    comparators = [np.where(on & state, VDD, 0.0) for state in (cold_ok, hot_ok)]
+    flag = np.where((time > flag_at_us * 1e-6) & flag_state, VDD, 0.0)
+    if dead:
+        comparators = [np.zeros_like(time), np.zeros_like(time)]
+        flag = np.zeros_like(time)
+    return time, taps, comparators, flag, taps_27
+
+
+def test_power_up_inside_window():
+    time, taps, comparators, flag, taps_27 = power_up_case(27)
+    t_valid, flag_ok, early = measure.power_up(time, taps, comparators, flag, VDD, 27, taps_27)
+    assert t_valid == pytest.approx(14.02e-6, abs=0.05e-6)
+    assert flag_ok
+    assert early == 0.0
+
+
+def test_power_up_taps_set_t_valid():
+    time, taps, comparators, flag, taps_27 = power_up_case(125, tap_settle_us=12.0)
+    t_valid, flag_ok, _ = measure.power_up(time, taps, comparators, flag, VDD, 125, taps_27)
+    assert 11.8e-6 < t_valid < 12.1e-6
+    assert flag_ok
+
+
+def test_power_up_dead_core_gets_run_length():
+    time, taps, comparators, flag, taps_27 = power_up_case(-40, dead=True)
+    t_valid, flag_ok, _ = measure.power_up(time, taps, comparators, flag, VDD, -40, taps_27)
+    assert t_valid == pytest.approx(40e-6)
+    assert not flag_ok
+
+
+def test_power_up_glitch_is_reported():
+    time, taps, comparators, flag, taps_27 = power_up_case(125)
+    flag = flag.copy()
+    flag[(time > 3e-6) & (time < 4e-6)] = 0.9
+    t_valid, flag_ok, early = measure.power_up(time, taps, comparators, flag, VDD, 125, taps_27)
+    assert early == pytest.approx(0.9)
+    assert t_valid > 4e-6
+
+
+def test_power_up_rejects_short_record():
+    with pytest.raises(measure.MeasureError):
+        measure.power_up(np.arange(5.0), [np.ones(5)] * 2, [np.ones(5)] * 2, np.ones(5), VDD, 27, (1, 1))
+
+
+def test_average_power():
+    time = np.linspace(0, 10e-6, 101)
+    current = -np.full(101, 5e-6)
+    assert measure.average_power(time, current, 1.2, 5e-6) == pytest.approx(6e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, current, 1.2, 20e-6)
