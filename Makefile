@@ -51,6 +51,7 @@ unit: setup
 
 signoff: setup
 	@echo "== open items (signoff/pending)"; cat signoff/pending
+	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	  tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 

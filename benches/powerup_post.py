@@ -48,13 +48,8 @@ def main():
         "code_cold": choice[0],
         "code_hot": choice[1],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"powerup_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post(main, "powerup_post")

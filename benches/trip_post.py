@@ -64,8 +64,9 @@ def main():
                     measure.code_law_error_pct(taps_hot, STEP_HOT, -1))
 
     # the deck's own choice must equal the nearest code
-    recomputed = (measure.nearest_code(taps_cold - (vrefs_cold - TRIM["d_cold"]) * TRIM["r_cold"], 0.0),
-                  measure.nearest_code(taps_hot - (vrefs_hot + TRIM["d_hot"]) * TRIM["r_hot"], 0.0))
+    trim = trim_constants()
+    recomputed = (measure.nearest_code(taps_cold - (vrefs_cold - trim["d_cold"]) * trim["r_cold"], 0.0),
+                  measure.nearest_code(taps_hot - (vrefs_hot + trim["d_hot"]) * trim["r_hot"], 0.0))
     if recomputed != choice:
         raise measure.MeasureError(f"deck chose {choice}, nearest codes are {recomputed}")
 
@@ -94,8 +95,7 @@ def main():
         "code_margin": min(min(code, 15 - code) for code in choice),
         "code_law_err_pct": law_error,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(figures)
 
 
 def trim_constants():
@@ -106,11 +106,5 @@ def trim_constants():
     return {name: float(value) for name, value in found.items()}
 
 
-TRIM = trim_constants()
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"trip_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post(main, "trip_post")

@@ -4,6 +4,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -273,3 +274,22 @@ def average_power(time, current, vdd, start):
     span = time[keep][-1] - time[keep][0]
     area = float(np.sum(0.5 * (current[keep][1:] + current[keep][:-1]) * np.diff(time[keep])))
     return abs(area / span) * vdd
+
+
+# ------------------------------------------------------------------------------
+# Post scripts
+# ------------------------------------------------------------------------------
+
+def print_figures(figures):
+    """Figures as the 'name = number' lines that sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run_post(main, name):
+    """Runs a post script's main; any measurement error fails the run."""
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

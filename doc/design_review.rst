@@ -1,0 +1,134 @@
+================================
+lastemp-guard design review table
+================================
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation, and a second set of cases was read against the plan later. The
+table below keeps each failing case, its severity, the fix that the design
+carries (or the reason for none) and the run or test that covers it. A case
+whose run does not exist yet says so and stands in ``signoff/pending``.
+
+1. First review
+===============
+
+The first review found eleven faults in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Diode-connected M1 has 2 to 4 UT of drain voltage at 80 to 125 C, so
+       the 80 C to 27 C tap ratio moves 1 to 3 % between corners.
+     - serious
+     - NMOS cascodes on M1 and M2 and a source follower on M1's gate; the
+       pair's sources sit on ``src``. Both drains keep 6.3 UT or more at
+       125 C at every corner. The hot ratio still moves +0.41 % (slow) and
+       -0.29 % (fast) against typical.
+     - ``benches/core.sp`` at tt, slow and fast (block run, not a
+       sign-off row); the 0.3 % row on the ratio is not built yet
+   * - DR2
+     - Taps placed from UT ln K trip 12 to 24 C early untrimmed.
+     - serious
+     - Tap positions from the typical core run: hot s094, cold s125.
+     - ``trip_untrimmed_cold``, ``trip_untrimmed_hot``; ``trim_code_margin``
+   * - DR3
+     - PMOS mirror mismatch at L = 10 um exceeds the budget.
+     - serious
+     - All mirrors at L = 20 um.
+     - the 30-sample core run of tap sigma is not built yet
+   * - DR4
+     - A dead core reads as a valid low flag at -40 and 125 C.
+     - serious
+     - t_valid also needs both taps within 5 % of their trimmed values
+       scaled by the typical law, and both comparator states; otherwise it
+       is the run length.
+     - ``startup``, ``function_corners``; fault
+       ``startup_injector_removed``; ``tests/test_measure.py``
+   * - DR5
+     - The rising core current sweeps the window, so the flag pulses high at
+       125 C during power-up and supply dips.
+     - serious
+     - ``flag = window AND supply_ok AND delayed``; the supply comparator
+       watches an rhigh divider; the delay (4.3 to 7.7 us) restarts whenever
+       window or supply_ok falls.
+     - ``powerup_flag_low`` with a 1 us ramp; the 200 us ramp and the dips
+       are not built yet
+   * - DR6
+     - A swapped pair of trim bits only renames the codes and passes every
+       locked row.
+     - serious
+     - The trip bench prints the worst deviation of tap(code)/tap(8) from
+       the one-unit steps.
+     - ``code_law``; fault ``trim_bits_swapped``
+   * - DR7
+     - Per-corner biases treated as random put trimmed yield under 97 %.
+     - serious
+     - Biases held in the design (DR1, DR10, DR11) and offset sigma 0.41 mV.
+     - the model is not built yet (``model_yield``)
+   * - DR8
+     - Unprogrammed trim pins widened the window to 13 to 111 C.
+     - moderate
+     - The hot code counts down, so 0000 on both buses narrows the window.
+     - the trip sweep at 0000/0000 is not built yet
+   * - DR9
+     - An open, late or off-nominal VREF reads as safe.
+     - moderate
+     - A 10 nA sink from nbias on vref (9.6 nA at tt); the trim target uses
+       the chip's own VREF.
+     - the open and late VREF power-up runs are not built yet
+   * - DR10
+     - The string mirror's overdrive grows 1.6 times by 90 C.
+     - moderate
+     - Mirrors at 5 um / 20 um; overdrive not yet checked at 90 C, ff, 1.08 V.
+     - the 1.08 V against 1.32 V hot-tap run is not built yet
+   * - DR11
+     - Start-up leakage at the off-current limit adds 1.1 C at the hot trip.
+     - moderate
+     - The injector's source is ``ng`` (0.12 V or more) and its gate sits
+       near 0 V, so it is driven below its source while the core runs.
+     - the 80 C fast-corner injection run is not built yet
+
+2. Second review
+================
+
+A second reading of the plan found three more cases. Nothing was simulated
+for them before this table was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - Trimming at the supply that is then tested hides the drift of the trip
+       points with supply.
+     - serious
+     - Every bench trims at 27 C and 1.2 V, then runs at the row's supply with
+       the code kept. The trimmed budget has no supply term yet.
+     - ``flag_trimmed_mismatch`` and ``trim_code_margin`` at 1.08 V;
+       ``trip_trimmed`` at each corner's own supply
+   * - R2.2
+     - During a sag to 0.70 V at 95 C the delay could expire, so the flag
+       pulses high on recovery.
+     - serious
+     - The delay starts from ``window AND supply_ok`` and either one falling
+       resets it at once.
+     - ``benches/ready.sp`` (pulse_ok); the whole-circuit dip to 0.70 V for
+       50 us at 95 C is not built yet
+   * - R2.3
+     - A slowly rising VREF lies between the taps at -25 C for about 24 us,
+       so the flag reads safe.
+     - moderate
+     - None yet; the port table must give the longest VREF rise that the
+       delay covers.
+     - the late VREF run at -25 C is not built yet

@@ -1,0 +1,145 @@
+=============================
+lastemp-guard design failures
+=============================
+
+Each note gives the failure as it was met, its cause and its fix. Notes marked
+open have no fix yet and are listed in ``signoff/pending``.
+
+1. Core
+=======
+
+1.1 Supply moved V_R1 by 4.6 %
+------------------------------
+
+The first beta multiplier left M2's drain on the PMOS diode, so it followed
+vdd. In weak inversion the long sg13_lv_nmos has an output conductance near
+0.4 /V (0.56 /V in the gm/ID tables at L = 4 um), and V_R1 at 80 C moved from
+73.3 to 76.7 mV between 1.08 and 1.32 V. NMOS cascodes on both M1 and M2,
+biased from a diode on ``src``, now hold both drains; the same run moves V_R1
+by 0.33 %.
+
+1.2 M1 lost its drain voltage at ff and 125 C
+---------------------------------------------
+
+The long NMOS threshold falls near zero at ff and 125 C, so the pair's gate sat
+14 mV above ground. The follower's diode sink then ran in triode and M1's
+drain fell to 1.6 UT. The pair's sources now sit on ``src``, six rhigh units
+that carry both branches, and the follower sink is biased from ``vcas``. M1 and
+M2 keep 6.3 UT or more at every corner (``benches/core.sp``).
+
+1.3 The core rang on its taps
+-----------------------------
+
+The first whole-circuit power-up showed the taps ringing by 80 mV. The source
+follower that drives 10 pF of pair gates put a pole inside M1's diode loop. A
+0.3 pF kit capacitor (cap_cmim) from ``dr1`` to ``ng`` bypasses the follower,
+and the ringing is gone at tt, ss and ff at -40 and 125 C.
+
+1.4 The start-up ended its own kick
+-----------------------------------
+
+The start-up sensed ``ng``, which the injected charge itself raised, so the
+injector turned off after 1 us and the core took 13 us to settle. The sense
+device now watches ``vcas``, which rises only when the mirrors carry current,
+and the injector is 1 um wide. The core settles within 1 % in 6.5 us at tt and
+10.1 us at ss, 125 C, 1.08 V.
+
+2. Comparator
+=============
+
+2.1 Thresholds read wrong from a fast ramp
+------------------------------------------
+
+At 500 uV/us the regeneration lag added about 0.8 mV to each threshold, and
+the flip kicked the input pin back through M1's Cgd and the 500 kOhm source.
+The bench ramps at 10 uV/us and reads the input at the source side of the
+resistor. This matched a DC up and down sweep within 0.05 mV.
+
+2.2 Output glitch at power-up
+-----------------------------
+
+The first version raised its output to 0.82 V during power-up with the input
+below the reference. The start-up node was released while the stage was still
+undecided. A 0.22 pF capacitor on the start-up node, a weaker kicker and a NOR
+output gate hold the output low until the bias has settled.
+
+2.3 Offset above 0.5 mV
+-----------------------
+
+With 5 um2 PMOS loads the offset sigma was 0.571 mV. Loads of 8.4 um2 and a
+larger input pair give 0.411 mV. Larger loads again slowed the decision at the
+slow corner past 2 us.
+
+2.4 Hysteresis depends on supply (open)
+---------------------------------------
+
+The input pair's drain conductance eats into the hysteresis, and the pair's
+drain follows vdd, which moves d by about 3 mV/V. d_rise at 80 C spans -0.703 to
++0.552 mV around its typical value, against +-0.7 mV aimed for.
+
+3. Ready block and XOR
+======================
+
+3.1 Narrow mirrors from nbias
+-----------------------------
+
+Mirrors narrower than the core's unit copied the bias with a ratio that moved
+7 times between slow and fast, because of the narrow-width threshold shift in
+the kit's model. The delay is now an rhigh RC, and the sink widths come from
+simulation.
+
+3.2 Flag rose at power-up
+-------------------------
+
+The detector's 1 um NMOS leaked at zero gate voltage and beat the weak PMOS
+while vdd was about 0.26 V, so the flag reached 0.28 V at fast and 125 C. A
+minimum-length NMOS, which has the lowest off current, holds it under 0.06 V.
+
+3.3 Delay spread of 2 times
+---------------------------
+
+The first RC version used a long-channel detector, whose sink grew 15 times
+from slow to fast. A minimum-length PMOS detector, whose threshold spread
+offsets the RC spread, brought the spread to 1.35 times.
+
+3.4 XOR leaked 82 nA at fast and 125 C
+--------------------------------------
+
+Minimum-length PMOS devices leaked. PMOS at 0.3 um and narrower devices bring
+it to 10 nA.
+
+4. Benches
+==========
+
+4.1 Trim codes read wrong in DC
+-------------------------------
+
+Reading each trim code with its own operating point failed over to a
+transient operating point for two codes in sixteen, and those readings were
+5 to 8 % off. Stepping the code inside one DC sweep made the comparator
+latches fight Newton at every step. The trim is now read in one power-up
+transient at 27 C in which the code steps every 2 us.
+
+4.2 DC sweeps replayed the trim staircase
+-----------------------------------------
+
+After the trim, a DC point that fell back to a transient operating point ran
+the sources' transient waveforms, so the hot bus decoded code 15 for a few
+points and the hot trip read 4 C late. The staircase now sits on its own
+source, and every waveform is made flat before the DC sweeps.
+
+4.3 Trip sweeps are slow and coarse (open)
+------------------------------------------
+
+The whole circuit falls back to transient operating points at several
+comparator flips in each DC temperature sweep. Each sweep therefore starts
+inside the window, far from both trips, uses 1 C steps, and a trip run takes
+about 145 s at tt. The same code gave hot trips 1 C apart in two sweeps, so a
+trip point is known to about 1 C.
+
+4.4 Slow table sweeps from a tight abstol
+-----------------------------------------
+
+The first gm/ID decks used ``abstol=1e-16``, and PSP fell back to gmin stepping
+at every 1 mV point, so a table took more than 10 minutes. ``reltol=1e-5`` with
+the default abstol needs about 3 iterations a point.
