@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,18 +13,11 @@ from lastemp import measure  # noqa: E402
 SETTLED_FROM_S = 35e-6      # power is averaged over the last 5 us
 
 
-def logged(log, name):
-    match = re.search(rf"^{name}\s+(\S+)\s*$", log, re.M)
-    if not match:
-        raise measure.MeasureError(f"run.log: no {name} line")
-    return float(match.group(1))
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text()
-    vdd = logged(log, "powerup_vdd")
-    temp = round(logged(log, "powerup_temp"))
+    vdd = measure.logged(log, "powerup_vdd")
+    temp = round(measure.logged(log, "powerup_temp"))
 
     readings, choice = measure.read_trim_log(folder / "run.log")
     taps_27 = (readings["cold"][0][choice[0]], readings["hot"][0][choice[1]])

@@ -17,12 +17,6 @@ STEP_COLD = 1 / 125     # one rhigh unit at tap s125
 STEP_HOT = 1 / 94       # one rhigh unit at tap s094
 
 
-def sweep(folder, name):
-    data = measure.read_wrdata(folder / name)
-    temps = measure.column(data, r"temp-sweep")
-    return temps, data
-
-
 def sweeps(folder, name, vdd):
     """Trip points and far-from-trip states of one trim setting.
 
@@ -52,10 +46,7 @@ def sweeps(folder, name, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text()
-    match = re.search(r"^trip_vdd\s+(\S+)\s*$", log, re.M)
-    if not match:
-        raise measure.MeasureError("run.log: no trip_vdd line")
-    vdd = float(match.group(1))
+    vdd = measure.logged(log, "trip_vdd")
 
     readings, choice = measure.read_trim_log(folder / "run.log")
     taps_cold, vrefs_cold = readings["cold"]

@@ -280,6 +280,17 @@ def average_power(time, current, vdd, start):
 # Post scripts
 # ------------------------------------------------------------------------------
 
+def logged(log, name):
+    """The number that a run log prints on a line 'name value'."""
+    match = re.search(rf"^{name}\s+(\S+)\s*$", log, re.M)
+    if not match:
+        raise MeasureError(f"run.log: no {name} line")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"run.log: unparsed {name} line") from None
+
+
 def print_figures(figures):
     """Figures as the 'name = number' lines that sign-off reads."""
     for name, value in figures.items():

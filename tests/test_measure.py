@@ -229,3 +229,11 @@ def test_average_power():
     assert measure.average_power(time, current, 1.2, 5e-6) == pytest.approx(6e-6)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, current, 1.2, 20e-6)
+
+
+def test_logged():
+    assert measure.logged("x\ntrip_vdd 1.08\n", "trip_vdd") == 1.08
+    with pytest.raises(measure.MeasureError):
+        measure.logged("trip_vdd\n", "trip_vdd")
+    with pytest.raises(measure.MeasureError):
+        measure.logged("trip_vdd 1.o8\n", "trip_vdd")
