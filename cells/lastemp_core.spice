@@ -8,6 +8,8 @@
 * ------------------------------------------------------------------------------
 * Eight rhigh units in series
 * ------------------------------------------------------------------------------
+* Every resistor of the core is this 2u x 11u unit (7.6 kOhm), so R1 and the
+* string match: 22 um2 gives 1.1 % per unit, 0.3 % for R1 against a tap.
 .subckt lastemp_rseg8 top bot sub
 xr1 bot n1  sub rhigh w=2u l=11u
 xr2 n1  n2  sub rhigh w=2u l=11u
@@ -90,8 +92,8 @@ xm2h c2 ng r1top vss sg13_lv_nmos w=48u l=6u
 * Both drains are held near 0.3 V, 6.8 UT or more at every corner. Without
 * them M2 follows vdd and its output conductance (0.4 /V in weak inversion)
 * moves V_R1 by 4.6 % over the supply range.
-xc1 dr1 vcas c1 vss sg13_lv_nmos w=5u l=10u
-xc2 pg  vcas c2 vss sg13_lv_nmos w=10u l=10u
+xc1 dr1 vcas c1 vss sg13_lv_nmos w=5u l=10u    ; half of xc2, sets M1 drain 40 mV lower, 7.2 UT
+xc2 pg  vcas c2 vss sg13_lv_nmos w=10u l=10u   ; weak inversion, gm/ID near 28, M2 drain 6.3 UT or more
 
 * R1, 13 units, and the source resistor, 6 units
 xr1a r1top r1m   vss lastemp_rseg8

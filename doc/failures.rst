@@ -5,6 +5,14 @@ lastemp-guard design failures
 Each note gives the failure as it was met, its cause and its fix. Notes marked
 open have no fix yet and are listed in ``signoff/pending``.
 
+The figures of sections 1 and 4 come from runs made while designing: the core
+block bench (``make core``, which runs ``benches/core.sp`` at tt, slow and
+fast), power-up and trip runs with ``signoff sim`` at the corner named in the
+note, and scratch decks of the beta multiplier alone that were not kept. The
+figures of sections 2 and 3 come from the block benches ``benches/comp.sp``,
+``benches/ready.sp`` and ``benches/xor.sp`` with ``signoff sim`` at tt, slow
+and fast, and from the table run ``make tables``.
+
 1. Core
 =======
 
