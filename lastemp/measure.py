@@ -65,6 +65,32 @@ TRIM_LINE = re.compile(r"^trim_(cold|hot)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 CHOICE_LINE = re.compile(r"^trim_choice\s+(\S+)\s+(\S+)\s*$")
 
 
+def trim_readings(text, source="run.log"):
+    """Tap and vref readings per code of each bus from 'trim_BUS CODE TAP VREF' lines.
+
+    Returns {"cold": (taps, vrefs), "hot": (taps, vrefs)} with 16 entries each.
+    """
+    readings = {"cold": {}, "hot": {}}
+    for line in text.splitlines():
+        match = TRIM_LINE.match(line.strip())
+        if match:
+            try:
+                code = int(match.group(2))
+                readings[match.group(1)][code] = (float(match.group(3)), float(match.group(4)))
+            except ValueError:
+                raise MeasureError(f"{source}: unparsed trim line {line!r}") from None
+    result = {}
+    for bus, table in readings.items():
+        if sorted(table) != list(range(16)):
+            raise MeasureError(f"{source}: {bus} readings for codes {sorted(table)}, not 0 to 15")
+        taps = np.array([table[code][0] for code in range(16)])
+        vrefs = np.array([table[code][1] for code in range(16)])
+        if not (np.all(np.isfinite(taps)) and np.all(np.isfinite(vrefs))):
+            raise MeasureError(f"{source}: {bus} reading not finite")
+        result[bus] = (taps, vrefs)
+    return result
+
+
 def read_trim_log(path):
     """Tap and vref readings per code of each bus, and the deck's own choice.
 
@@ -74,32 +100,16 @@ def read_trim_log(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    readings = {"cold": {}, "hot": {}}
+    text = path.read_text()
     choice = None
-    for line in path.read_text().splitlines():
-        match = TRIM_LINE.match(line.strip())
-        if match:
-            try:
-                code = int(match.group(2))
-                readings[match.group(1)][code] = (float(match.group(3)), float(match.group(4)))
-            except ValueError:
-                raise MeasureError(f"{path}: unparsed trim line {line!r}") from None
-            continue
+    for line in text.splitlines():
         match = CHOICE_LINE.match(line.strip())
         if match:
             try:
                 choice = (int(match.group(1)), int(match.group(2)))
             except ValueError:
                 raise MeasureError(f"{path}: unparsed choice line {line!r}") from None
-    result = {}
-    for bus, table in readings.items():
-        if sorted(table) != list(range(16)):
-            raise MeasureError(f"{path}: {bus} readings for codes {sorted(table)}, not 0 to 15")
-        taps = np.array([table[code][0] for code in range(16)])
-        vrefs = np.array([table[code][1] for code in range(16)])
-        if not (np.all(np.isfinite(taps)) and np.all(np.isfinite(vrefs))):
-            raise MeasureError(f"{path}: {bus} reading not finite")
-        result[bus] = (taps, vrefs)
+    result = trim_readings(text, path)
     if choice is None:
         raise MeasureError(f"{path}: no trim_choice line")
     return result, choice
@@ -115,6 +125,23 @@ def nearest_code(taps, target):
     if taps.shape != (16,) or not np.all(np.isfinite(taps)):
         raise MeasureError("trim needs 16 finite tap readings")
     return int(np.argmin(np.abs(taps - target)))
+
+
+TRIM_CONSTANT = re.compile(r"^set\s+(d_cold|d_hot|r_cold|r_hot)\s*=\s*(\S+)", re.M)
+
+
+def trim_constants(path):
+    """The published trim constants d and r, as the trim procedure sets them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = dict(TRIM_CONSTANT.findall(path.read_text()))
+    if sorted(found) != ["d_cold", "d_hot", "r_cold", "r_hot"]:
+        raise MeasureError(f"{path}: trim constants {sorted(found)}")
+    try:
+        return {name: float(value) for name, value in found.items()}
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed trim constant") from None
 
 
 def code_law_error_pct(taps, step, sign):
@@ -198,14 +225,21 @@ def expected_states(temp):
     return cold_ok, hot_ok, cold_ok and not hot_ok
 
 
-def states_ok(levels, temp, vdd):
-    """levels: (cold_ok, hot_ok, flag) voltages; each within 10 % of its rail."""
-    for value, want in zip(levels, expected_states(temp)):
+def levels_ok(levels, expected, vdd):
+    """levels: (cold_ok, hot_ok, flag) voltages; each within 10 % of its expected rail."""
+    if len(levels) != 3 or len(expected) != 3:
+        raise MeasureError("states need cold_ok, hot_ok and flag")
+    for value, want in zip(levels, expected):
         if want and value < 0.9 * vdd:
             return False
         if not want and value > 0.1 * vdd:
             return False
     return True
+
+
+def states_ok(levels, temp, vdd):
+    """levels: (cold_ok, hot_ok, flag) voltages, as expected far from the trips at temp."""
+    return levels_ok(levels, expected_states(temp), vdd)
 
 
 # ------------------------------------------------------------------------------
