@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lastemp_guard.toml
 SIGNOFF := signoff
 
-.PHONY: all setup tables core trip powerup test unit signoff crossings clean
+.PHONY: all setup tables core trip powerup test unit signoff crossings clean layout layout-png
 
 all: test
 
@@ -31,6 +31,16 @@ core: setup
 	$(SIGNOFF) sim benches/blocks.toml core --corner tt
 	$(SIGNOFF) sim benches/blocks.toml core --corner slow
 	$(SIGNOFF) sim benches/blocks.toml core --corner fast
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/lastemp_core.py --out build/gds/lastemp_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py --gds build/gds/lastemp_core.gds --out doc/layout.png
 
 # ------------------------------------------------------------------------------
 # Main job: trip points at the typical corner
