@@ -1,13 +1,6 @@
 # ==============================================================================
-# lastemp_core.py : drawn PTAT core of lastemp-guard
+# lastemp_core.py : layout of the PTAT core from kit PCells
 # ==============================================================================
-"""Places the kit's PCells for lastemp_core in rows and wires them.
-
-Every row faces one routing channel. Pins rise or drop to the channel on
-vertical Metal2 stubs, channels carry horizontal Metal1 tracks, and nets that
-reach more than one channel, or are ports, run on vertical Metal2 spines to
-the right of the rows.
-"""
 
 import argparse
 import hashlib
@@ -21,14 +14,16 @@ import gdstk
 # ------------------------------------------------------------------------------
 # Bias devices
 # ------------------------------------------------------------------------------
-# name, type, w (um), l (um), drain, gate, source, row. The bodies are vss for
-# nmos and vdd for pmos. Row "mirror" draws the device as rotated units of
-# MIRROR_UNIT width, interdigitated; "bias_n" and "bias_p" draw one finger.
-# Capacitors are name, "cmim", w, l, top plate, bottom plate.
+# Bodies are vss for nmos and vdd for pmos. Row "mirror" draws a pmos as
+# rotated units of MIRROR_UNIT width, interdigitated with the other mirror
+# devices; "bias_n" and "bias_p" draw one finger. A cmim lists its top plate
+# as drain and its bottom plate as gate, and an rhigh lists its two ends the
+# same way.
 
 MIRROR_UNIT = 1.25
 
 BIAS = [
+    # name   type    w     l     drain    gate     source  row
     ("xm3",  "pmos", 5.0,  20.0, "pg",    "pg",    "vdd",  "mirror"),
     ("xm4",  "pmos", 5.0,  20.0, "dr1",   "pg",    "vdd",  "mirror"),
     ("xm5",  "pmos", 5.0,  20.0, "s132",  "pg",    "vdd",  "mirror"),
@@ -54,31 +49,34 @@ PORTS = ["vdd", "vss", "tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3",
          "tap_cold", "tap_hot", "nbias"]
 
 PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 6.0, 4
-SWITCH_W, SWITCH_L = 0.3, 0.13
-BUFFER_WN, BUFFER_WP, BUFFER_L = 0.3, 0.6, 0.13
-RES_W, RES_L = 2.0, 11.0
-STRING_UNITS = 132
-R1_UNITS, RS_UNITS = 13, 6
-RES_DUMMIES = 2                      # at each end of each resistor row
+SWITCH_W, SWITCH_L           = 0.3, 0.13
+BUFFER_WN, BUFFER_WP         = 0.3, 0.6
+RES_W, RES_L                 = 2.0, 11.0
+STRING_UNITS                 = 132
+R1_UNITS, RS_UNITS           = 13, 6
+RES_DUMMIES                  = 2
+
+HOT_TAPS  = [f"s{102 - k:03d}" for k in range(16)]
+COLD_TAPS = [f"s{117 + k:03d}" for k in range(16)]
 
 # ------------------------------------------------------------------------------
 # Layers and rules
 # ------------------------------------------------------------------------------
 
-ACTIV, GATPOLY, CONT, NSD, METAL1, PSD, VIA1, METAL2, NWELL = 1, 5, 6, 7, 8, 14, 19, 10, 31
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, NWELL, METAL5, TOPMETAL1 = 1, 5, 6, 8, 19, 10, 31, 67, 126
 PIN, TEXT = 2, 25
 
-VIA = 0.19
-PAD = 0.31              # Metal1 landing of a via or a contact, square
-STUB_W = 0.20           # Metal2 stubs and spines
-TRACK_W = 0.21          # Metal1 tracks
-TRACK_PITCH = 0.46
-STUB_GAP = 0.50         # least distance of two stubs in one channel
-TRACK_GAP = 0.70        # least distance of two segments on one track
+VIA            = 0.19
+PAD            = 0.31     # Metal1 under a via or contact, above the 0.09 um2 minimum
+STUB_W         = 0.20
+TRACK_W        = 0.21
+TRACK_PITCH    = 0.46
+STUB_GAP       = 0.50
+TRACK_GAP      = 0.70
 CHANNEL_MARGIN = 0.60
-SPINE_PITCH = 0.60
-RES_PITCH = 2.36        # pSD and nSD of neighbouring rhigh units abut
-GRID = 0.005
+SPINE_PITCH    = 0.60
+RES_PITCH      = 2.36     # pSD and nSD of neighbouring rhigh units abut
+GRID           = 0.005
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -102,7 +100,7 @@ def square(cell, layer, x, y, size):
 # ------------------------------------------------------------------------------
 
 class Kit:
-    """Creates PCells one at a time in KLayout and reads each into gdstk."""
+    """PCells of SG13_dev, made one at a time in KLayout and read into gdstk."""
 
     def __init__(self, library, folder):
         self.library, self.folder, self.cells = library, folder, {}
@@ -111,7 +109,7 @@ class Kit:
         sys.path[:0] = [str(python), str(python / "pycell4klayout-api/source/python")]
         import klayout.db
         sys.modules["pya"] = klayout.db
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        import sg13g2_pycell_lib  # noqa: F401
         self.db = klayout.db
         self.source = klayout.db.Library.library_by_name("SG13_dev")
 
@@ -119,28 +117,38 @@ class Kit:
         key = (name, tuple(sorted(params.items())))
         if key in self.cells:
             return self.cells[key]
-        tag = hashlib.sha1(repr(key).encode()).hexdigest()[:8]
-        path = self.folder / f"{name}_{tag}.gds"
+        tag = f"{name}_{hashlib.sha1(repr(key).encode()).hexdigest()[:8]}"
         layout = self.db.Layout()
         layout.dbu = 0.001
         declaration = self.source.layout().pcell_declaration(name)
         values = {p.name: p.default for p in declaration.get_parameters()}
         values.update(params)
         variant = layout.add_pcell_variant(self.source, declaration.id(), values)
-        top = layout.create_cell(f"{name}_{tag}")
+        top = layout.create_cell(tag)
         top.insert(self.db.CellInstArray(variant, self.db.Trans()))
         top.flatten(True)
+        path = self.folder / f"{tag}.gds"
         top.write(str(path))
         read = gdstk.read_gds(str(path)).top_level()[0]
-        read.name = f"{name}_{tag}"
+        read.name = tag
         self.library.add(read)
         self.cells[key] = read
         return read
 
 
+def extents(cell, layer):
+    boxes = []
+    for polygon in cell.get_polygons(layer=layer, datatype=0):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        boxes.append((x0, y0, x1, y1))
+    return boxes
+
+
 # ------------------------------------------------------------------------------
-# Placed parts
+# Parts
 # ------------------------------------------------------------------------------
+# A part is one device or tap in its own cell, with pins at the points where
+# a via and a Metal2 stub start.
 
 class Pin:
     def __init__(self, net, x, y, metal=1):
@@ -148,52 +156,35 @@ class Pin:
 
 
 class Part:
-    """One device or tap: its own cell, its pins and its extent, all local."""
-
-    def __init__(self, name, cell, pins, bounds):
-        self.name, self.cell, self.pins, self.bounds = name, cell, pins, bounds
-        self.bridges = []
+    def __init__(self, name, cell, pins):
+        self.name, self.cell, self.pins = name, cell, pins
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.bounds = [x0, y0, x1, y1]
+        self.origin = 0.0
 
     @property
     def width(self):
         return self.bounds[2] - self.bounds[0]
 
 
-def cell_bounds(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return [x0, y0, x1, y1]
-
-
-def extents(cell, layer):
-    """Bounding boxes of one drawing layer of a PCell."""
-    found = []
-    for polygon in cell.get_polygons(layer=layer, datatype=0):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append((x0, y0, x1, y1))
-    return found
-
-
 def contact_pad(cell, x, y):
-    """Poly contact with its Metal1 landing."""
     square(cell, GATPOLY, x, y, 0.30)
     square(cell, CONT, x, y, 0.16)
     square(cell, METAL1, x, y, PAD)
 
 
 def mos(kit, name, kind, w, l, drain, gate, source):
-    """One finger, pins above: source left, drain right, gate over the channel
-    or, for a short gate, jogged to the right of the drain."""
+    """One finger with every pin above the source and drain strips. A gate
+    too short for its own stub is jogged past the drain."""
     device = kit.cell(kind, w=f"{w}u", l=f"{l}u", ng="1")
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(device))
     strips = sorted(extents(device, METAL1))
     xs = (strips[0][0] + strips[0][2]) / 2
     xd = (strips[-1][0] + strips[-1][2]) / 2
-    gx0, _, gx1, gy1 = extents(device, GATPOLY)[0]
-    active_top = max(b[3] for b in extents(device, ACTIV))
-    strip_top = max(b[3] for b in strips)
     pin_y = (strips[0][1] + strips[0][3]) / 2
-    top = max(active_top, strip_top) + 0.34
+    gx0, _, gx1, gy1 = extents(device, GATPOLY)[0]
+    top = max(max(b[3] for b in extents(device, ACTIV)), max(b[3] for b in strips)) + 0.34
     for x in (xs, xd):
         square(cell, METAL1, x, pin_y, PAD)
     if gx1 - gx0 >= 0.62:
@@ -204,18 +195,18 @@ def mos(kit, name, kind, w, l, drain, gate, source):
         box(cell, GATPOLY, gx0, gy1 - 0.05, gx1, top + 0.065)
         box(cell, GATPOLY, gx0, top - 0.065, xg, top + 0.065)
     contact_pad(cell, xg, top)
-    pins = [Pin(source, xs, pin_y), Pin(drain, xd, pin_y), Pin(gate, xg, top)]
-    return Part(name, cell, pins, cell_bounds(cell))
+    return Part(name, cell, [Pin(source, xs, pin_y), Pin(drain, xd, pin_y), Pin(gate, xg, top)])
 
 
 def pair_unit(kit, name, drain, gate, source):
-    """A 48u x 6u pair device in four fingers: sources strapped below, drains
-    above, gates through a poly strap under the source strap."""
+    """48u x 6u in four fingers. Sources strap below, drains above, and the
+    gates join in a poly strap under the source strap."""
     cell = gdstk.Cell(name)
-    finger = PAIR_W / PAIR_FINGERS
     cell.add(gdstk.Reference(kit.cell("nmos", w=f"{PAIR_W}u", l=f"{PAIR_L}u", ng=str(PAIR_FINGERS))))
-    pitch = PAIR_L + 0.38
+    finger, pitch = PAIR_W / PAIR_FINGERS, PAIR_L + 0.38
     strips = [k * pitch + 0.15 for k in range(PAIR_FINGERS + 1)]
+
+    # source and drain straps
     for k, x in enumerate(strips):
         if k % 2 == 0:
             box(cell, METAL1, x - 0.08, -0.95, x + 0.08, 0)
@@ -225,6 +216,8 @@ def pair_unit(kit, name, drain, gate, source):
     box(cell, METAL1, strips[1] - 0.08, finger + 0.65, strips[-2] + 0.08, finger + 0.95)
     square(cell, METAL1, strips[3], finger + 0.80, PAD)
     square(cell, METAL1, strips[2], -0.80, PAD)
+
+    # gate strap
     for k in range(PAIR_FINGERS):
         x0 = 0.34 + k * pitch
         box(cell, GATPOLY, x0, -1.85, x0 + PAIR_L, -0.18)
@@ -232,16 +225,18 @@ def pair_unit(kit, name, drain, gate, source):
     xg = 0.34 + PAIR_L / 2
     square(cell, CONT, xg, -1.70, 0.16)
     square(cell, METAL1, xg, -1.70, PAD)
-    pins = [Pin(gate, xg, -1.70), Pin(source, strips[2], -0.80), Pin(drain, strips[3], finger + 0.80)]
-    return Part(name, cell, pins, cell_bounds(cell))
+
+    return Part(name, cell, [Pin(gate, xg, -1.70), Pin(source, strips[2], -0.80),
+                             Pin(drain, strips[3], finger + 0.80)])
 
 
-def mirror_unit(kit, name, drain, gate, source):
-    """A PMOS unit turned by 90 degrees so that its length runs up the row:
+def mirror_unit(kit, name, drain, gate, source, l):
+    """A pmos turned by 90 degrees, so that its length runs up the row:
     source strip at the bottom, drain at the top, gate tab on the right."""
-    w, l = MIRROR_UNIT, BIAS_L_MIRROR
+    w = MIRROR_UNIT
     cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(kit.cell("pmos", w=f"{w}u", l=f"{l}u", ng="1"), origin=(w, 0), rotation=1.5707963267948966))
+    cell.add(gdstk.Reference(kit.cell("pmos", w=f"{w}u", l=f"{l}u", ng="1"),
+                             origin=(w, 0), rotation=1.5707963267948966))
     y_mid = 0.34 + l / 2
     box(cell, GATPOLY, w, y_mid - 0.22, w + 0.44, y_mid + 0.22)
     square(cell, CONT, w + 0.28, y_mid, 0.16)
@@ -249,11 +244,12 @@ def mirror_unit(kit, name, drain, gate, source):
     xs, xd = 0.2, w - 0.3
     square(cell, METAL1, xs, 0.15, PAD)
     square(cell, METAL1, xd, l + 0.53, PAD)
-    pins = [Pin(source, xs, 0.15), Pin(drain, xd, l + 0.53), Pin(gate, w + 0.28, y_mid)]
-    return Part(name, cell, pins, cell_bounds(cell))
+    return Part(name, cell, [Pin(source, xs, 0.15), Pin(drain, xd, l + 0.53), Pin(gate, w + 0.28, y_mid)])
 
 
 def tap(kit, name, kind, net, dy=0.0):
+    # ntap1 is drawn 1 um wide, because its nBuLay is narrower than NBL.a
+    # at the default size.
     cell = gdstk.Cell(name)
     if kind == "ntap1":
         cell.add(gdstk.Reference(kit.cell("ntap1", w="1u", l="1u"), origin=(0, dy)))
@@ -261,25 +257,24 @@ def tap(kit, name, kind, net, dy=0.0):
     else:
         cell.add(gdstk.Reference(kit.cell("ptap1", w="0.78u", l="0.78u"), origin=(0, dy)))
         centre = 0.39
-    return Part(name, cell, [Pin(net, centre, centre + dy)], cell_bounds(cell))
+    return Part(name, cell, [Pin(net, centre, centre + dy)])
 
 
-def resistor(kit, name, upper, lower):
-    """One rhigh unit. The lower terminal's stub climbs over the body, to the
-    right of the upper terminal's."""
+def resistor(kit, name, upper, lower, w=RES_W, l=RES_L):
+    """One rhigh unit. The lower end's stub climbs over the body, to the
+    right of the upper end's."""
     cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(kit.cell("rhigh", w=f"{RES_W}u", l=f"{RES_L}u")))
-    ytop, ybot = RES_L + 0.28, -0.28
-    square(cell, METAL1, 0.5, ytop, PAD)
-    square(cell, METAL1, 1.5, ybot, PAD)
-    pins = [Pin(upper, 0.5, ytop), Pin(lower, 1.5, ybot)]
-    part = Part(name, cell, pins, cell_bounds(cell))
+    cell.add(gdstk.Reference(kit.cell("rhigh", w=f"{w}u", l=f"{l}u")))
+    square(cell, METAL1, w / 4, l + 0.28, PAD)
+    square(cell, METAL1, 3 * w / 4, -0.28, PAD)
+    part = Part(name, cell, [Pin(upper, w / 4, l + 0.28), Pin(lower, 3 * w / 4, -0.28)])
     part.ends = {"top": upper, "bottom": lower}
     return part
 
 
 def capacitor(kit, name, top_plate, bottom_plate, w, l):
-    """cmim with Metal2-to-Metal5 and Metal2-to-TopMetal1 stacks beside it."""
+    """cmim with a Metal2-to-Metal5 stack below it and a Metal2-to-TopMetal1
+    stack above it."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(kit.cell("cmim", w=f"{w}u", l=f"{l}u")))
     stack_bottom = kit.cell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
@@ -289,31 +284,25 @@ def capacitor(kit, name, top_plate, bottom_plate, w, l):
     xt, yt = w * 0.75, l + 2.4
     cell.add(gdstk.Reference(stack_bottom, origin=(xb, yb)))
     cell.add(gdstk.Reference(stack_top, origin=(xt, yt)))
-    box(cell, 67, xb - 0.35, yb, xb + 0.35, -0.3)          # Metal5 to the bottom plate
-    box(cell, 126, xt - 0.82, l - 1.0, xt + 0.82, yt)      # TopMetal1 to the top plate
-    pins = [Pin(bottom_plate, xb, yb, metal=2), Pin(top_plate, xt, yt, metal=2)]
-    return Part(name, cell, pins, cell_bounds(cell))
+    box(cell, METAL5, xb - 0.35, yb, xb + 0.35, -0.3)
+    box(cell, TOPMETAL1, xt - 0.82, l - 1.0, xt + 0.82, yt)
+    return Part(name, cell, [Pin(bottom_plate, xb, yb, metal=2), Pin(top_plate, xt, yt, metal=2)])
 
-
-BIAS_L_MIRROR = next(entry[3] for entry in BIAS if entry[7] == "mirror")
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
 
-
 class Row:
-    """Parts placed left to right. facing is +1 when the pins go up to the
-    channel above, -1 when the row is mirrored and its pins drop."""
+    """Parts left to right. A row with facing -1 is mirrored, so that its
+    pins drop to the channel below it."""
 
-    def __init__(self, name, facing=1, gap=0.6):
-        self.name, self.facing, self.gap = name, facing, gap
+    def __init__(self, name, facing=1, gap=0.6, well=False):
+        self.name, self.facing, self.gap, self.well = name, facing, gap, well
         self.parts, self.x, self.y = [], 0.0, None
-        self.extra = []          # (layer, x0, y0, x1, y1) in row coordinates
-        self.well = False
+        self.extra = []
 
     def add(self, part, x=None):
-        """Append after the last part, or put the part's origin at x."""
         if x is None:
             x = self.x + (self.gap if self.parts else 0.0) - part.bounds[0]
         part.origin = x
@@ -327,29 +316,23 @@ class Row:
     def high(self):
         return max(p.bounds[3] for p in self.parts)
 
-    def local(self, y0, y1):
-        if self.facing > 0:
-            return y0, y1
-        return -y1, -y0
-
-    def pin_at(self, part, pin):
-        return part.origin + pin.x, self.y + pin.y * self.facing
+    def left(self):
+        return min(p.origin + p.bounds[0] for p in self.parts)
 
     def right(self):
         return max(p.origin + p.bounds[2] for p in self.parts)
 
-    def left(self):
-        return min(p.origin + p.bounds[0] for p in self.parts)
+    def local(self, y0, y1):
+        return (y0, y1) if self.facing > 0 else (-y1, -y0)
 
-
-# ------------------------------------------------------------------------------
-# Builders of the fixed structure
-# ------------------------------------------------------------------------------
+    def pin_at(self, part, pin):
+        return part.origin + pin.x, self.y + pin.y * self.facing
 
 
 def resistor_rows(kit):
-    """Two rows of rhigh units. R1 and the source resistor are spread evenly
-    through the string, with two dummies at each end of each row."""
+    """The string, R1 and the source resistor in two rows of rhigh units. The
+    19 units of R1 and the source resistor are spread evenly through the 132
+    of the string, and each row has two dummies at each end."""
     total = STRING_UNITS + R1_UNITS + RS_UNITS
     chain = R1_UNITS + RS_UNITS
     chain_slots = {round((j + 0.5) * total / chain) for j in range(chain)}
@@ -363,45 +346,41 @@ def resistor_rows(kit):
             string_index += 1
             order.append(("string", string_index))
 
-    chain_nodes = ["r1top"] + [f"r1_{k:02d}" for k in range(1, R1_UNITS)] + ["src"] \
-        + [f"rs_{k}" for k in range(1, RS_UNITS)] + ["vss"]
+    chain_nodes = (["r1top"] + [f"r1_{k:02d}" for k in range(1, R1_UNITS)] + ["src"]
+                   + [f"rs_{k}" for k in range(1, RS_UNITS)] + ["vss"])
 
-    def nets(kind, index):
+    def ends(kind, index):
         if kind == "string":
-            low = "vss" if index == 1 else f"s{index - 1:03d}"
-            return f"s{index:03d}", low
+            return f"s{index:03d}", ("vss" if index == 1 else f"s{index - 1:03d}")
         return chain_nodes[index - 1], chain_nodes[index]
 
     half = (total + 1) // 2
     rows = []
     for number, units in enumerate((order[:half], order[half:])):
-        row = Row(f"resistors{number}", gap=RES_PITCH - (RES_W + 0.4))
+        row = Row(f"resistors{number}")
         entries = [("dummy", 0)] * RES_DUMMIES + units + [("dummy", 0)] * RES_DUMMIES
         previous = None
         for position, (kind, index) in enumerate(entries):
             if kind == "dummy":
                 upper, lower = "vss", "vss"
             else:
-                a, b = nets(kind, index)
-                # Alternate the ends so that a node shared with the left
-                # neighbour lands on the same edge and takes a short bridge.
+                a, b = ends(kind, index)
+                # A node shared with the left neighbour goes on the same edge,
+                # where a short bridge joins the two.
                 if previous and b in previous.ends.values():
                     upper, lower = (b, a) if previous.ends["top"] == b else (a, b)
                 elif previous and a in previous.ends.values():
                     upper, lower = (a, b) if previous.ends["top"] == a else (b, a)
                 else:
                     upper, lower = (a, b) if position % 2 == 0 else (b, a)
-            part = resistor(kit, f"r{number}_{position:03d}", upper, lower)
-            part.kind = kind
-            row.add(part, x=position * RES_PITCH)
-            previous = part
+            previous = row.add(resistor(kit, f"r{number}_{position:03d}", upper, lower), x=position * RES_PITCH)
         rows.append(row)
     return rows
 
 
 def pair_rows(kit):
-    """Common-centroid array of M1 and the eight M2 units, M1 in the centre,
-    with a ring of dummies."""
+    """M1 in the centre of a 3 x 3 common-centroid array with the eight M2
+    units, inside a ring of dummies. ptaps sit between the units."""
     plan = ["DDDDD", "D222D", "D212D", "D222D", "DDDDD"]
     rows, count = [], defaultdict(int)
     middle = PAIR_W / PAIR_FINGERS / 2 - 0.39
@@ -424,10 +403,10 @@ def pair_rows(kit):
 
 
 def interdigitate(units):
-    """A symmetric order of unit names: each device's units split evenly
-    between the two halves, largest first, odd units in the middle."""
+    """Symmetric unit order: each device's units split evenly between the
+    two halves, and odd units in the middle."""
     half, middle = [], []
-    pending = {name: count for name, count in units}
+    pending = dict(units)
     while any(count >= 2 for count in pending.values()):
         for name, _ in units:
             if pending[name] >= 2:
@@ -439,121 +418,125 @@ def interdigitate(units):
 
 
 def mirror_row(kit):
-    """Interdigitated mirror units with a dummy at each end, an ntap between
-    every four units at mid-height, then the other pmos devices."""
-    row = Row("mirror", gap=1.2)
+    row = Row("mirror", gap=1.2, well=True)
     devices = [entry for entry in BIAS if entry[7] == "mirror"]
+    lengths = {entry[3] for entry in devices}
+    assert len(lengths) == 1, "mirror units must share one length"
+    length = lengths.pop()
     units = []
-    for name, _, w, _, *_ in devices:
+    for name, _, w, *_ in devices:
         count = w / MIRROR_UNIT
-        assert abs(count - round(count)) < 1e-6, f"{name}: {w}u is no multiple of the unit"
+        assert abs(count - round(count)) < 1e-6, f"{name}: {w}u is no multiple of the mirror unit"
         units.append((name, round(count)))
-    order = ["dummy"] + interdigitate(units) + ["dummy"]
     nets = {entry[0]: entry[4:7] for entry in devices}
+
+    # mirror units, ntaps at mid-height every four units
     serial = defaultdict(int)
-    middle = BIAS_L_MIRROR / 2
+    order = ["dummy"] + interdigitate(units) + ["dummy"]
     for position, name in enumerate(order):
         if position % 4 == 0:
-            row.add(tap(kit, f"mirror_ntap{position}", "ntap1", "vdd", dy=middle))
+            row.add(tap(kit, f"mirror_ntap{position}", "ntap1", "vdd", dy=length / 2))
         serial[name] += 1
         drain, gate, source = nets.get(name, ("vdd", "vdd", "vdd"))
-        row.add(mirror_unit(kit, f"{name}_u{serial[name]}" if name != "dummy" else f"mirror_dummy{serial[name]}",
-                            drain, gate, source))
-    row.add(tap(kit, "mirror_ntap_end", "ntap1", "vdd", dy=middle))
+        label = f"mirror_dummy{serial[name]}" if name == "dummy" else f"{name}_u{serial[name]}"
+        row.add(mirror_unit(kit, label, drain, gate, source, length))
+    row.add(tap(kit, "mirror_ntap_end", "ntap1", "vdd", dy=length / 2))
 
-    # Long pmos devices get ntaps above them every 16 um, to hold the
-    # latch-up distance along their whole length.
+    # single-finger pmos
+    # A long device gets ntaps above it every 16 um to hold the 20 um
+    # latch-up distance (LU.a) along its whole length.
     for name, kind, w, l, drain, gate, source, where in BIAS:
-        if where == "bias_p":
-            part = row.add(mos(kit, name, kind, w, l, drain, gate, source))
-            gate_x = part.pins[2].x
-            for k in range(int(part.width // 16) + 1):
-                x = part.origin + 4.0 + 16.0 * k
-                if abs(x + 0.5 - (part.origin + gate_x)) < 1.5:
-                    x += 3.0
-                row.add(tap(kit, f"{name}_ntap{k}", "ntap1", "vdd", dy=2.5), x=x)
-            row.add(tap(kit, f"{name}_ntap_end", "ntap1", "vdd"))
-    row.well = True
+        if where != "bias_p":
+            continue
+        part = row.add(mos(kit, name, kind, w, l, drain, gate, source))
+        gate_x = part.origin + part.pins[2].x
+        for k in range(int(part.width // 16) + 1):
+            x = part.origin + 4.0 + 16.0 * k
+            if abs(x + 0.5 - gate_x) < 1.5:
+                x += 3.0
+            row.add(tap(kit, f"{name}_ntap{k}", "ntap1", "vdd", dy=2.5), x=x)
+        row.add(tap(kit, f"{name}_ntap_end", "ntap1", "vdd"))
     return row
 
 
 def bias_row(kit):
     row = Row("bias", gap=1.0)
-    row.add(tap(kit, "bias_ptap0", "ptap1", "vss"))
+    row.add(tap(kit, "bias_ptap", "ptap1", "vss"))
     for name, kind, w, l, drain, gate, source, where in BIAS:
         if where != "bias_n":
             continue
         if kind == "cmim":
             row.add(capacitor(kit, name, drain, gate, w, l))
+        elif kind == "rhigh":
+            row.add(resistor(kit, name, drain, gate, w, l))
         else:
             row.add(mos(kit, name, kind, w, l, drain, gate, source))
         row.add(tap(kit, f"{name}_ptap", "ptap1", "vss"))
     return row
 
 
-def mux_devices(prefix, pins, taps, output):
-    """Transistors of one trim decoder: four bit buffers and a sixteen-way tree,
-    in pairs of (nmos, pmos) slots."""
+def decoder(prefix, pins, taps, output):
+    """Slots of (nmos, pmos) for four bit buffers and a sixteen-way tree of
+    transmission gates, bit 0 at the leaves."""
     slots = []
     for bit, pin in enumerate(pins):
         b, bn = f"{prefix}b{bit}", f"{prefix}b{bit}n"
-        slots.append((("n", f"{prefix}buf{bit}_n1", BUFFER_WN, bn, pin, "vss"),
-                      ("p", f"{prefix}buf{bit}_p1", BUFFER_WP, bn, pin, "vdd")))
-        slots.append((("n", f"{prefix}buf{bit}_n2", BUFFER_WN, b, bn, "vss"),
-                      ("p", f"{prefix}buf{bit}_p2", BUFFER_WP, b, bn, "vdd")))
-
-    def mux2(name, level, in0, in1, out):
-        sel, seln = f"{prefix}b{level}", f"{prefix}b{level}n"
-        slots.append((("n", f"{name}_n0", SWITCH_W, in0, seln, out),
-                      ("p", f"{name}_p0", SWITCH_W, in0, sel, out)))
-        slots.append((("n", f"{name}_n1", SWITCH_W, in1, sel, out),
-                      ("p", f"{name}_p1", SWITCH_W, in1, seln, out)))
+        slots.append((("nmos", f"{prefix}buf{bit}_n1", BUFFER_WN, bn, pin, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p1", BUFFER_WP, bn, pin, "vdd")))
+        slots.append((("nmos", f"{prefix}buf{bit}_n2", BUFFER_WN, b, bn, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p2", BUFFER_WP, b, bn, "vdd")))
 
     level_nets = list(taps)
     for level in range(4):
-        nxt = []
+        sel, seln = f"{prefix}b{level}", f"{prefix}b{level}n"
+        merged = []
         for k in range(0, len(level_nets), 2):
+            name = f"{prefix}mux{level}_{k // 2}"
+            in0, in1 = level_nets[k], level_nets[k + 1]
             out = output if level == 3 else f"{prefix}m{level}_{k // 2}"
-            mux2(f"{prefix}mux{level}_{k // 2}", level, level_nets[k], level_nets[k + 1], out)
-            nxt.append(out)
-        level_nets = nxt
+            slots.append((("nmos", f"{name}_n0", SWITCH_W, in0, seln, out),
+                          ("pmos", f"{name}_p0", SWITCH_W, in0, sel, out)))
+            slots.append((("nmos", f"{name}_n1", SWITCH_W, in1, sel, out),
+                          ("pmos", f"{name}_p1", SWITCH_W, in1, seln, out)))
+            merged.append(out)
+        level_nets = merged
     return slots
 
 
-def mux_block(kit, prefix, pins, taps, output, nmos_below, ntaps=True):
-    """An nmos row and a pmos row around one shared channel. The pmos devices
-    sit half a slot to the right so that no two stubs meet."""
-    slots = mux_devices(prefix, pins, taps, output)
+def decoder_rows(kit, prefix, pins, taps, output, nmos_below, ntaps=True):
+    """An nmos row and a pmos row around one shared channel. Each pmos sits
+    1.72 um right of its nmos, so that no two stubs meet."""
     nrow = Row(f"{prefix}n", facing=1 if nmos_below else -1)
-    prow = Row(f"{prefix}p", facing=-1 if nmos_below else 1)
+    prow = Row(f"{prefix}p", facing=-1 if nmos_below else 1, well=True)
     slot_pitch, p_shift, tap_pitch = 3.5, 1.72, 2.4
     x = 0.0
-    for index, (ndev, pdev) in enumerate(slots):
+    for index, slot in enumerate(decoder(prefix, pins, taps, output)):
         if index % 6 == 0:
             nrow.add(tap(kit, f"{prefix}ptap{index}", "ptap1", "vss"), x=x)
             if ntaps:
                 prow.add(tap(kit, f"{prefix}ntap{index}", "ntap1", "vdd"), x=x + 0.9)
             x += tap_pitch
-        _, name, w, d, g, s = ndev
-        nrow.add(mos(kit, name, "nmos", w, SWITCH_L, d, g, s), x=x)
-        _, name, w, d, g, s = pdev
-        prow.add(mos(kit, name, "pmos", w, SWITCH_L, d, g, s), x=x + p_shift)
+        for row, shift, (kind, name, w, drain, gate, source) in zip((nrow, prow), (0.0, p_shift), slot):
+            row.add(mos(kit, name, kind, w, SWITCH_L, drain, gate, source), x=x + shift)
         x += slot_pitch
     nrow.add(tap(kit, f"{prefix}ptap_end", "ptap1", "vss"), x=x)
     if ntaps:
         prow.add(tap(kit, f"{prefix}ntap_end", "ntap1", "vdd"), x=x + 0.9)
-    prow.well = True
     return (nrow, prow) if nmos_below else (prow, nrow)
 
 
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
-
+# Every row faces one channel. A pin rises or drops to its channel on a
+# vertical Metal2 stub, the channel holds horizontal Metal1 tracks, and a net
+# that reaches more than one channel, or is a port, runs on a vertical Metal2
+# spine right of the rows. No two stubs of a channel share an x, so stubs
+# from both sides never meet.
 
 def bridges(row):
-    """Neighbouring resistor ends on one net join with a short Metal1 bridge.
-    Returns the groups of joined pins; each group needs one stub at most."""
+    """Neighbouring resistor ends on one net are joined by a Metal1 bridge.
+    Returns the groups of joined pins, each needing one stub at most."""
     groups, open_groups, previous = [], {}, None
     for part in row.parts:
         for edge, pin in zip(("top", "bottom"), part.pins):
@@ -572,19 +555,19 @@ def bridges(row):
 
 class Channel:
     def __init__(self, name):
-        self.name, self.stubs, self.tracks, self.y0 = name, [], {}, None
+        self.name, self.stubs, self.tracks = name, [], {}
+        self.y0, self.count = None, 0
 
     def assign(self, spines):
-        """Left-edge assignment of one Metal1 segment per net."""
-        spans = defaultdict(list)
-        for net, x, *_ in self.stubs:
-            spans[net].append(x)
-        for net in spans:
+        """Left-edge assignment of one Metal1 segment for each net."""
+        xs = defaultdict(list)
+        for net, x in self.stubs:
+            xs[net].append(x)
+        for net in xs:
             if net in spines:
-                spans[net].append(spines[net])
-        intervals = sorted((min(xs), max(xs), net) for net, xs in spans.items())
+                xs[net].append(spines[net])
         ends = []
-        for start, end, net in intervals:
+        for start, end, net in sorted((min(v), max(v), net) for net, v in xs.items()):
             for track, last in enumerate(ends):
                 if last + TRACK_GAP <= start:
                     ends[track] = end
@@ -594,11 +577,12 @@ class Channel:
                 ends.append(end)
             self.tracks[net] = (track, start, end)
         self.count = len(ends)
-        xs = sorted(self.stubs, key=lambda stub: stub[1])
-        for a, b in zip(xs, xs[1:]):
-            if b[1] - a[1] < STUB_GAP and not (a[0] == b[0] and a[1] == b[1]):
-                raise SystemExit(f"channel {self.name}: stubs of {a[0]} and {b[0]} at "
-                                 f"{a[1]:.3f} and {b[1]:.3f} are too close")
+
+        ordered = sorted(self.stubs, key=lambda stub: stub[1])
+        for (net_a, xa), (net_b, xb) in zip(ordered, ordered[1:]):
+            if xb - xa < STUB_GAP:
+                raise SystemExit(f"channel {self.name}: stubs of {net_a} and {net_b} "
+                                 f"at {xa:.3f} and {xb:.3f} um are too close")
 
     def height(self):
         return 2 * CHANNEL_MARGIN + max(self.count - 1, 0) * TRACK_PITCH
@@ -608,94 +592,75 @@ class Channel:
 
 
 def build(kit, top):
-    resistors = resistor_rows(kit)
-    pairs = pair_rows(kit)
-    mirror = mirror_row(kit)
-    bias = bias_row(kit)
-    hot_taps = [f"s{102 - k:03d}" for k in range(16)]
-    cold_taps = [f"s{117 + k:03d}" for k in range(16)]
-    cold_n, cold_p = mux_block(kit, "c", ["tc0", "tc1", "tc2", "tc3"], cold_taps, "tap_cold", True)
-    # The hot pmos row shares the cold row's well and its ntaps, because
-    # nBuLay of two facing ntaps would sit closer than its spacing.
-    hot_p, hot_n = mux_block(kit, "h", ["th0", "th1", "th2", "th3"], hot_taps, "tap_hot", False, ntaps=False)
+    cold_n, cold_p = decoder_rows(kit, "c", ["tc0", "tc1", "tc2", "tc3"], COLD_TAPS, "tap_cold", True)
+    # The hot pmos row shares the cold pmos row's well and ntaps, because the
+    # nBuLay of two facing ntaps would sit closer than NBL.b allows.
+    hot_p, hot_n = decoder_rows(kit, "h", ["th0", "th1", "th2", "th3"], HOT_TAPS, "tap_hot", False, ntaps=False)
 
-    # stack: (row, channel above it or None); a row with facing -1 uses the
-    # channel below it
-    stack = []
-    for row in resistors + pairs + [bias, mirror]:
-        stack.append((row, Channel(row.name)))
-    cold_channel, hot_channel = Channel("cold"), Channel("hot")
-    stack += [(cold_n, cold_channel), (cold_p, None), (hot_p, hot_channel), (hot_n, None)]
+    # stack, bottom up
+    stack = [(row, Channel(row.name)) for row in resistor_rows(kit) + pair_rows(kit) + [bias_row(kit), mirror_row(kit)]]
+    cold, hot = Channel("cold"), Channel("hot")
+    stack += [(cold_n, cold), (cold_p, None), (hot_p, hot), (hot_n, None)]
+    channel_of = {}
+    for index, (row, channel) in enumerate(stack):
+        channel_of[row.name] = channel if row.facing > 0 else stack[index - 1][1]
 
     # pin groups
-    groups = defaultdict(list)     # net -> [(row, [(part, pin), ...])]
+    groups = defaultdict(list)
     for row, _ in stack:
         if row.name.startswith("resistors"):
             for members in bridges(row):
-                groups[members[0][1].net].append((row, members))
+                groups[members[0][1].net].append((row, members[0]))
         else:
             for part in row.parts:
                 for pin in part.pins:
-                    groups[pin.net].append((row, [(part, pin)]))
+                    groups[pin.net].append((row, (part, pin)))
 
-    channel_of = {}
-    for index, (row, channel) in enumerate(stack):
-        if row.facing > 0:
-            channel_of[row.name] = channel
-        else:
-            channel_of[row.name] = stack[index - 1][1]
-
-    stubs = []                      # (row, part, pin, channel)
-    nets_in = defaultdict(set)
+    # stubs and spines
+    stubs, reach = [], defaultdict(set)
     for net, entries in groups.items():
         if len(entries) < 2 and net not in PORTS:
             continue
-        for row, members in entries:
-            part, pin = members[0]
+        for row, (part, pin) in entries:
             channel = channel_of[row.name]
             stubs.append((row, part, pin, channel))
-            nets_in[net].add(channel.name)
-
-    # spines
+            channel.stubs.append((net, part.origin + pin.x))
+            reach[net].add(channel.name)
     x_right = max(row.right() for row, _ in stack) + 2.0
-    spine_nets = sorted((net for net in nets_in if len(nets_in[net]) > 1 or net in PORTS),
+    spine_nets = sorted((net for net in reach if len(reach[net]) > 1 or net in PORTS),
                         key=lambda net: (net not in PORTS, net))
     spines = {net: x_right + k * SPINE_PITCH for k, net in enumerate(spine_nets)}
-
-    for row, part, pin, channel in stubs:
-        channel.stubs.append((pin.net, part.origin + pin.x, row, part, pin))
     channels = [channel for _, channel in stack if channel is not None]
     for channel in channels:
         channel.assign(spines)
 
-    # vertical placement
+    # heights
     y = 0.0
     for row, channel in stack:
-        low, high = row.low(), row.high()
         if row.facing > 0:
-            row.y = y - low
-            y = row.y + high
+            row.y = y - row.low()
+            y = row.y + row.high()
             if channel is not None:
                 channel.y0 = y
                 y += channel.height()
         else:
-            row.y = y + high
-            y = row.y - low
+            row.y = y + row.high()
+            y = row.y - row.low()
         y += CHANNEL_MARGIN
     height = y
 
-    # geometry
+    # devices and wells
     for row, _ in stack:
         for part in row.parts:
-            x_reflection = row.facing < 0
-            top.add(gdstk.Reference(part.cell, origin=(part.origin, row.y), x_reflection=x_reflection))
+            top.add(gdstk.Reference(part.cell, origin=(part.origin, row.y), x_reflection=row.facing < 0))
         for layer, x0, y0, x1, y1 in row.extra:
             a, b = row.local(y0, y1)
             box(top, layer, x0, row.y + a, x1, row.y + b)
-        if getattr(row, "well", False):
+        if row.well:
             a, b = row.local(row.low(), row.high())
             box(top, NWELL, row.left() - 0.4, row.y + a - 0.35, row.right() + 0.4, row.y + b + 0.35)
 
+    # stubs
     for row, part, pin, channel in stubs:
         x, y = row.pin_at(part, pin)
         yt = channel.track_y(pin.net)
@@ -703,22 +668,21 @@ def build(kit, top):
             square(top, VIA1, x, y, VIA)
         square(top, VIA1, x, yt, VIA)
         lo, hi = min(y, yt) - 0.15, max(y, yt) + 0.15
-        if hi - lo < 0.8:
-            hi = lo + 0.8
-        box(top, METAL2, x - STUB_W / 2, lo, x + STUB_W / 2, hi)
+        box(top, METAL2, x - STUB_W / 2, lo, x + STUB_W / 2, max(hi, lo + 0.8))
 
-    spans = defaultdict(lambda: [math_inf(), -math_inf()])
+    # tracks
+    spans = defaultdict(list)
     for channel in channels:
-        for net, (track, start, end) in channel.tracks.items():
+        for net, (_, start, end) in channel.tracks.items():
             yt = channel.track_y(net)
             box(top, METAL1, start - 0.2, yt - TRACK_W / 2, end + 0.2, yt + TRACK_W / 2)
             if net in spines:
                 square(top, VIA1, spines[net], yt, VIA)
-                span = spans[net]
-                span[0], span[1] = min(span[0], yt), max(span[1], yt)
+                spans[net].append(yt)
 
+    # spines, ports labelled at the top edge
     for net, x in spines.items():
-        lo, hi = spans[net]
+        lo, hi = min(spans[net]), max(spans[net])
         if net in PORTS:
             hi = height + 1.0
             box(top, METAL2, x - STUB_W / 2, hi - 1.0, x + STUB_W / 2, hi, datatype=PIN)
@@ -726,20 +690,15 @@ def build(kit, top):
             top.add(gdstk.Label(net, (x, hi - 0.5), layer=METAL2, texttype=TEXT))
         box(top, METAL2, x - STUB_W / 2, lo - 0.15, x + STUB_W / 2, hi + 0.15)
 
-    return stack, channels, spines
-
-
-def math_inf():
-    return float("inf")
+    return [row for row, _ in stack], channels, spines
 
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Writes the layout of lastemp_core.")
     parser.add_argument("--out", default=str(ROOT / "build/gds/lastemp_core.gds"))
     args = parser.parse_args()
 
@@ -748,16 +707,16 @@ def main():
     library = gdstk.Library("lastemp", unit=1e-6, precision=1e-9)
     kit = Kit(library, out.parent / "pcells")
     top = gdstk.Cell("lastemp_core")
-    stack, channels, spines = build(kit, top)
-    for row, _ in stack:
+    rows, channels, spines = build(kit, top)
+    for row in rows:
         for part in row.parts:
-            if part.cell not in library.cells:
-                library.add(part.cell)
+            library.add(part.cell)
     library.add(top)
     library.write_gds(str(out))
+
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"lastemp_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
-          f"{len(spines)} spines, {sum(c.count for c in channels)} tracks -> {out}")
+          f"{sum(c.count for c in channels)} tracks, {len(spines)} spines -> {out}")
 
 
 if __name__ == "__main__":
