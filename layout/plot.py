@@ -31,7 +31,7 @@ def main():
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 
     # Hide the marker layers that would cover the devices
-    hidden = {(51, 0), (52, 0), (63, 0), (40, 0), (111, 0), (28, 0), (128, 0), (32, 0), (7, 0), (14, 0)}
+    hidden = {(51, 0), (52, 0), (63, 0), (40, 0), (111, 0), (28, 0), (32, 0), (7, 0), (14, 0)}
     layout = view.cellview(index).layout()
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
