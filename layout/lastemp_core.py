@@ -459,20 +459,26 @@ def mirror_row(kit):
     return row
 
 
-def bias_row(kit):
-    row = Row("bias", gap=1.0)
-    row.add(tap(kit, "bias_ptap", "ptap1", "vss"))
+def bias_rows(kit, width):
+    """Single-finger nmos, capacitors and resistors of the bias table, in as
+    many rows of at most width as they need."""
+    rows = [Row("bias0", gap=1.0)]
+    rows[0].add(tap(kit, "bias_ptap", "ptap1", "vss"))
     for name, kind, w, l, drain, gate, source, where in BIAS:
         if where != "bias_n":
             continue
         if kind == "cmim":
-            row.add(capacitor(kit, name, drain, gate, w, l))
+            part = capacitor(kit, name, drain, gate, w, l)
         elif kind == "rhigh":
-            row.add(resistor(kit, name, drain, gate, w, l))
+            part = resistor(kit, name, drain, gate, w, l)
         else:
-            row.add(mos(kit, name, kind, w, l, drain, gate, source))
-        row.add(tap(kit, f"{name}_ptap", "ptap1", "vss"))
-    return row
+            part = mos(kit, name, kind, w, l, drain, gate, source)
+        if rows[-1].x + part.width + 3.0 > width:
+            rows.append(Row(f"bias{len(rows)}", gap=1.0))
+            rows[-1].add(tap(kit, f"{name}_ptap_left", "ptap1", "vss"))
+        rows[-1].add(part)
+        rows[-1].add(tap(kit, f"{name}_ptap", "ptap1", "vss"))
+    return rows
 
 
 def decoder(prefix, pins, taps, output):
@@ -598,7 +604,10 @@ def build(kit, top):
     hot_p, hot_n = decoder_rows(kit, "h", ["th0", "th1", "th2", "th3"], HOT_TAPS, "tap_hot", False, ntaps=False)
 
     # stack, bottom up
-    stack = [(row, Channel(row.name)) for row in resistor_rows(kit) + pair_rows(kit) + [bias_row(kit), mirror_row(kit)]]
+    resistors = resistor_rows(kit)
+    width = max(row.right() for row in resistors)
+    rows = resistors + pair_rows(kit) + bias_rows(kit, width) + [mirror_row(kit)]
+    stack = [(row, Channel(row.name)) for row in rows]
     cold, hot = Channel("cold"), Channel("hot")
     stack += [(cold_n, cold), (cold_p, None), (hot_p, hot), (hot_n, None)]
     channel_of = {}
