@@ -30,7 +30,8 @@ MID = (8, 8)
 
 SLOT = 2e-6             # one trim code
 EDGE = 10e-9
-SETTLED = 2e-4          # a reading moves less than this share over the last fifth of its slot
+SETTLED = 2e-4          # a reading moves less than this share over the last 0.4 us of its slot
+JUMP_SLOTS = 4
 TRIM_PINS = f".include {ROOT}/benches/trim_pins.inc"
 
 PROBES = "v(flag) v(xdut.cold_ok) v(xdut.hot_ok) v(xdut.tap_cold) v(xdut.tap_hot) v(vref)"
@@ -96,7 +97,7 @@ def codes(cold, hot):
 def start_states(folder, vdd, points):
     """Operating points that seed later runs: (name, temp, supply, codes).
 
-    They come from scratch, so a shunt of 1 TOhm on every node helps gmin
+    They come from scratch, so a shunt of 100 GOhm on every node helps gmin
     stepping through the core's start-up. Later runs only start from them
     and carry no shunt. A nodeset holds one code setting, because a changed
     code from a nodeset fails where the bit buffers switch.
@@ -106,7 +107,7 @@ def start_states(folder, vdd, points):
         body += codes(*setting)
         body += f"alter vsup dc = {supply}\noption temp = {temp}\nop\nwrite {name}.raw\n"
     run_name = "start_" + points[0][0]
-    spice.run(folder, run_name, deck("start states", vdd, body, ".option rshunt=1e12"))
+    spice.run(folder, run_name, deck("start states", vdd, body, ".option rshunt=1e11"))
     states = {}
     for name, temp, supply, setting in points:
         vectors = spice.read_raw(folder / f"{name}.raw")
@@ -117,29 +118,43 @@ def start_states(folder, vdd, points):
     return states
 
 
+def trim_order():
+    """Codes in the order of the trim transient, each with its slot length.
+
+    From mid-scale the codes step up to 15, then jump to 7 and step down to 0,
+    so every step but one is one rhigh unit. The slot after the jump is longer
+    because the tap node settles slowly through the string.
+    """
+    order = list(range(MID[0], 16)) + list(range(MID[0] - 1, -1, -1))
+    return [(code, SLOT * (JUMP_SLOTS if code == MID[0] - 1 else 1)) for code in order]
+
+
 def trim(folder, start):
     """Tap and vref readings of every code at 27 C and 1.2 V, both buses together.
 
     A transient from the mid-scale operating point steps both buses through
-    codes 8 to 15 and 0 to 7, one code every SLOT. A DC sweep of the code
-    fails where the bit buffers switch rail to rail, and a transient does not.
+    the codes. A DC sweep of the code fails where the bit buffers switch rail
+    to rail, and a transient does not.
     """
-    staircase = " ".join(f"{SLOT * index + EDGE:g} {index} {SLOT * (index + 1):g} {index}"
-                         for index in range(16))
+    order = trim_order()
+    points, ends, time = ["0 0"], [], 0.0
+    for code, slot in order:
+        points.append(f"{time + EDGE:g} {code - MID[0]} {time + slot:g} {code - MID[0]}")
+        time += slot
+        ends.append(time)
     body = (BRANCH_CONTROL + f"option temp = {TRIM_TEMP}\n"
-            f"alter @vtrim_step[pwl] = [ 0 0 {staircase} ]\n"
-            f"tran {SLOT / 100:g} {16 * SLOT:g} 0 {SLOT / 20:g}\n"
+            f"alter @vtrim_step[pwl] = [ {' '.join(points)} ]\n"
+            f"tran {SLOT / 100:g} {time:g} 0 {SLOT / 10:g}\n"
             "wrdata trim.txt v(xdut.tap_cold) v(xdut.tap_hot) v(vref)\n")
     spice.run(folder, "trim", deck("trim", TRIM_VDD, body, BRANCH_OPTIONS, start))
     data = measure.read_wrdata(folder / "trim.txt")
-    time = measure.column(data, r"time")
+    times = measure.column(data, r"time")
     readings = []
     for pattern in (r"v\(xdut\.tap_cold\)", r"v\(xdut\.tap_hot\)", r"v\(vref\)"):
         wave = measure.column(data, pattern)
         values = np.empty(16)
-        for index in range(16):
-            code = (MID[0] + index) % 16
-            late, early = (np.interp(SLOT * (index + share), time, wave) for share in (0.95, 0.75))
+        for (code, _), end in zip(order, ends):
+            late, early = (np.interp(end - SLOT * share, times, wave) for share in (0.05, 0.25))
             if abs(late - early) > SETTLED * abs(late):
                 raise measure.MeasureError(f"trim: {pattern} at code {code} moves "
                                            f"{(late - early) * 1e3:.3f} mV late in its slot")
@@ -149,97 +164,122 @@ def trim(folder, start):
     return (taps_cold, vrefs), (taps_hot, vrefs)
 
 
-def branch_sweeps(name, setting, temp, limit):
-    """Control lines: a coarse sweep from temp towards limit that stops where
-    the branch ends, then a fine sweep over its last step."""
+COMPARATORS = {"inside": (True, False), "hot": (True, True), "cold": (False, False)}
+FLAG = {"inside": True, "hot": False, "cold": False}
+
+# (edge, setting, start state, start temperature, limit, branch)
+BRANCHES = (
+    ("hot_rise", "trimmed", "inside_trimmed", TRIM_TEMP, HOT_LIMIT, "inside"),
+    ("cold_fall", "trimmed", "inside_trimmed", TRIM_TEMP, COLD_LIMIT, "inside"),
+    ("hot_rise", "mid", "inside_mid", TRIM_TEMP, HOT_LIMIT, "inside"),
+    ("cold_fall", "mid", "inside_mid", TRIM_TEMP, COLD_LIMIT, "inside"),
+    ("hot_fall", "trimmed", "hot_trimmed", HOT_START, TRIM_TEMP, "hot"),
+    ("cold_rise", "trimmed", "cold_trimmed", COLD_START, TRIM_TEMP, "cold"),
+)
+STATES_AT = {"inside_trimmed": TRIM_TEMP, "hot_trimmed": 125, "cold_trimmed": -40}
+
+
+def held_count(vectors, branch, vdd):
+    """Number of leading points whose comparators hold the branch's states."""
+    cold = vectors["v(xdut.cold_ok)"]
+    hot = vectors["v(xdut.hot_ok)"]
+    cold_high, hot_high = COMPARATORS[branch]
+    held = ((cold > vdd / 2) == cold_high) & ((hot > vdd / 2) == hot_high)
+    return int(np.argmin(held)) if not np.all(held) else held.size
+
+
+def flag_held(vectors, count, branch, vdd):
+    flag = vectors["v(flag)"][:count]
+    return bool(np.all(flag > 0.9 * vdd)) if FLAG[branch] else bool(np.all(flag < 0.1 * vdd))
+
+
+def branch_of(name, state):
+    return next(branch for edge, _, start, _, _, branch in BRANCHES if edge == name and start == state)
+
+
+# the comparator that leaves each branch, by direction of the sweep
+LEAVING = {("inside", 1): "v(xdut.hot_ok) > {half}", ("inside", -1): "v(xdut.cold_ok) < {half}",
+           ("hot", -1): "v(xdut.hot_ok) < {half}", ("cold", 1): "v(xdut.cold_ok) > {half}"}
+
+
+def leaving(branch, sign, vdd):
+    """Breakpoint that halts a coarse sweep at its first point off the branch,
+    so that it does not run on to its limit in the other state."""
+    return LEAVING[(branch, sign)].format(half=f"{vdd / 2:g}")
+
+
+def coarse_runs(folder, states, vdd, settings):
+    """One run per start state: its flag states, then a coarse sweep of each
+    branch from that state. A branch ends where the sweep stops or where
+    Newton lands on the other state, whichever comes first."""
+    for state in {branch[2] for branch in BRANCHES}:
+        setting = settings[state]
+        body = BRANCH_CONTROL + codes(*setting)
+        if state in STATES_AT:
+            body += f"option temp = {STATES_AT[state]}\nop\nwrite state_{state}.raw {PROBES}\n"
+        for name, _, start, temp, limit, _ in BRANCHES:
+            if start != state:
+                continue
+            sign = 1 if limit > temp else -1
+            body += (f"option temp = {temp}\nop\n"
+                     f"stop when {leaving(branch_of(name, state), sign, vdd)}\n"
+                     f"dc temp {temp} {limit} {sign * COARSE_STEP}\n"
+                     "delete all\n"
+                     f"write {name}_{state}_coarse.raw\n")
+        spice.run(folder, f"coarse_{state}", deck(f"coarse sweeps from {state}", vdd, body,
+                  BRANCH_OPTIONS, states[state]), sweep_may_stop=True)
+
+
+def fine_run(folder, name, state, temp, limit, branch, vdd, setting):
+    """The last coarse point that held the branch, and a fine sweep from its
+    exact solution over the next coarse step. Returns the edge and whether the
+    flag agreed with the branch at every point that held it."""
     sign = 1 if limit > temp else -1
-    coarse, fine = f"{name}_{setting}_coarse", f"{name}_{setting}_fine"
-    return (f"option temp = {temp}\nop\n"
-            f"dc temp {temp} {limit} {sign * COARSE_STEP}\n"
-            f"wrdata {coarse}.txt {PROBES}\n"
-            f"let scale = \"temp-sweep\"\n"
-            f"let fine_from = scale[length(scale) - 1] - {sign * FINE_BACK}\n"
-            f"let fine_to = scale[length(scale) - 1] + {sign * (COARSE_STEP + FINE_STEP)}\n"
-            f"dc temp $&fine_from $&fine_to {sign * FINE_STEP}\n"
-            f"wrdata {fine}.txt {PROBES}\n")
+    coarse = spice.read_raw(folder / f"{name}_{state}_coarse.raw")
+    temps = coarse["temp-sweep"]
+    if abs(temps[0] - temp) > 1e-6:
+        raise measure.MeasureError(f"{name} {state}: coarse sweep starts at {temps[0]}")
+    held = held_count(coarse, branch, vdd)
+    if held == 0:
+        raise measure.MeasureError(f"{name} {state}: the branch does not hold at {temp} C")
+    last = float(temps[held - 1])
+    if held == temps.size and abs(last - limit) < COARSE_STEP:
+        raise measure.MeasureError(f"{name} {state}: no edge between {temp} and {limit} C")
+    flag_ok = flag_held(coarse, held, branch, vdd)
 
-
-def branch_edge(folder, name, setting, temp, limit, vdd, expected):
-    """Temperature where a branch ends, from the fine sweep, and whether every
-    point of both sweeps held the expected states."""
-    sign = 1 if limit > temp else -1
-    coarse = measure.read_wrdata(folder / f"{name}_{setting}_coarse.txt")
-    fine = measure.read_wrdata(folder / f"{name}_{setting}_fine.txt")
-    coarse_temps = measure.column(coarse, r"temp-sweep")
-    fine_temps = measure.column(fine, r"temp-sweep")
-    if abs(coarse_temps[0] - temp) > 1e-6:
-        raise measure.MeasureError(f"{name} {setting}: coarse sweep starts at {coarse_temps[0]}")
-    last_coarse = coarse_temps[-1]
-    if abs(last_coarse - limit) < 1e-6:
-        raise measure.MeasureError(f"{name} {setting}: no edge between {temp} and {limit} C")
-    if abs(fine_temps[0] - (last_coarse - sign * FINE_BACK)) > 1e-6:
-        raise measure.MeasureError(f"{name} {setting}: fine sweep starts at {fine_temps[0]}")
-    planned = round(FINE_BACK / FINE_STEP) + round((COARSE_STEP + FINE_STEP) / FINE_STEP)
-    if fine_temps.size > planned:
-        raise measure.MeasureError(f"{name} {setting}: fine sweep ran past the coarse edge")
-    edge = float(fine_temps[-1] + sign * FINE_STEP / 2)
-    if not (sign * (edge - last_coarse) > 0 and sign * (edge - last_coarse) < COARSE_STEP + FINE_STEP):
-        raise measure.MeasureError(f"{name} {setting}: fine edge {edge:.2f} C outside the coarse step")
-    states_ok = True
-    for data in (coarse, fine):
-        waves = [measure.column(data, rf"v\({probe}\)") for probe in
-                 ("xdut\\.cold_ok", "xdut\\.hot_ok", "flag")]
-        for levels in zip(*waves):
-            states_ok &= measure.levels_ok(levels, expected, vdd)
-    return edge, states_ok
-
-
-def states_at(folder, name):
-    data = spice.read_raw(folder / f"{name}.raw")
-    return [float(data[f"v({probe})"][0]) for probe in ("xdut.cold_ok", "xdut.hot_ok", "flag")]
+    body = (BRANCH_CONTROL + codes(*setting) + f"option temp = {last:g}\nop\n"
+            f"dc temp {last:g} {last + sign * (COARSE_STEP + FINE_STEP):g} {sign * FINE_STEP:g}\n"
+            f"write {name}_{state}_fine.raw {PROBES}\n")
+    spice.run(folder, f"fine_{name}_{state}", deck(f"fine sweep, {name} from {state}", vdd, body,
+              BRANCH_OPTIONS, spice.nodeset(coarse, held - 1)), sweep_may_stop=True)
+    fine = spice.read_raw(folder / f"{name}_{state}_fine.raw")
+    fine_temps = fine["temp-sweep"]
+    if abs(fine_temps[0] - last) > 1e-6:
+        raise measure.MeasureError(f"{name} {state}: fine sweep starts at {fine_temps[0]}")
+    fine_held = held_count(fine, branch, vdd)
+    if fine_held == 0:
+        raise measure.MeasureError(f"{name} {state}: fine sweep starts off the branch")
+    if fine_held >= round((COARSE_STEP + FINE_STEP) / FINE_STEP) + 1:
+        raise measure.MeasureError(f"{name} {state}: fine sweep held the branch past the coarse edge")
+    edge = float(fine_temps[fine_held - 1] + sign * FINE_STEP / 2)
+    return edge, flag_ok and flag_held(fine, fine_held, branch, vdd)
 
 
 def edges(folder, states, vdd, trimmed):
     """The four edges of the trimmed codes, the two leaving edges at mid-scale,
     and the flag states at -40, 27 and 125 C."""
-    inside = (True, False, True)
-    hot = (True, True, False)
-    cold = (False, False, False)
-
-    for setting in ("trimmed", "mid"):
-        setting_codes = trimmed if setting == "trimmed" else MID
-        body = BRANCH_CONTROL + codes(*setting_codes)
-        body += f"option temp = {TRIM_TEMP}\nop\nwrite state_{setting}_27.raw\n"
-        body += branch_sweeps("hot_rise", setting, TRIM_TEMP, HOT_LIMIT)
-        body += branch_sweeps("cold_fall", setting, TRIM_TEMP, COLD_LIMIT)
-        spice.run(folder, f"inside_{setting}", deck(f"inside the window, {setting}", vdd, body,
-                  BRANCH_OPTIONS,
-                  states[f"inside_{setting}"]), sweep_may_stop=True)
-
-    body = BRANCH_CONTROL + codes(*trimmed) + "option temp = 125\nop\nwrite state_trimmed_125.raw\n"
-    body += branch_sweeps("hot_fall", "trimmed", HOT_START, TRIM_TEMP)
-    spice.run(folder, "hot", deck("hot side", vdd, body, BRANCH_OPTIONS,
-                                  states["hot_trimmed"]), sweep_may_stop=True)
-
-    body = BRANCH_CONTROL + codes(*trimmed) + "option temp = -40\nop\nwrite state_trimmed_-40.raw\n"
-    body += branch_sweeps("cold_rise", "trimmed", COLD_START, TRIM_TEMP)
-    spice.run(folder, "cold", deck("cold side", vdd, body, BRANCH_OPTIONS,
-                                   states["cold_trimmed"]), sweep_may_stop=True)
-
+    settings = {"inside_trimmed": trimmed, "inside_mid": MID,
+                "hot_trimmed": trimmed, "cold_trimmed": trimmed}
+    coarse_runs(folder, states, vdd, settings)
     found = {}
     flag_ok = True
-    for name, setting, temp, limit, expected in (
-            ("hot_rise", "trimmed", TRIM_TEMP, HOT_LIMIT, inside),
-            ("cold_fall", "trimmed", TRIM_TEMP, COLD_LIMIT, inside),
-            ("hot_rise", "mid", TRIM_TEMP, HOT_LIMIT, inside),
-            ("cold_fall", "mid", TRIM_TEMP, COLD_LIMIT, inside),
-            ("hot_fall", "trimmed", HOT_START, TRIM_TEMP, hot),
-            ("cold_rise", "trimmed", COLD_START, TRIM_TEMP, cold)):
-        edge, held = branch_edge(folder, name, setting, temp, limit, vdd, expected)
+    for name, setting, state, temp, limit, branch in BRANCHES:
+        edge, held = fine_run(folder, name, state, temp, limit, branch, vdd, settings[state])
         found[(name, setting)] = edge
         flag_ok &= held if setting == "trimmed" else True
-    for temp in STATE_TEMPS:
-        levels = states_at(folder, f"state_trimmed_{temp}")
+    for state, temp in STATES_AT.items():
+        vectors = spice.read_raw(folder / f"state_{state}.raw")
+        levels = [float(vectors[f"v({probe})"][0]) for probe in ("xdut.cold_ok", "xdut.hot_ok", "flag")]
         flag_ok &= measure.states_ok(levels, temp, vdd)
     return found, flag_ok
 

@@ -246,11 +246,19 @@ def states_ok(levels, temp, vdd):
 # Power-up
 # ------------------------------------------------------------------------------
 
+LAW_FIT = np.polyfit(list(TAP_LAW), list(TAP_LAW.values()), 2)
+LAW_RANGE = (min(TAP_LAW), max(TAP_LAW))
+
+
 def expected_tap(tap_27, temp):
-    """Tap voltage at temp from its 27 C trim reading and the typical law."""
-    if temp not in TAP_LAW:
-        raise MeasureError(f"no typical tap law at {temp} C")
-    return tap_27 * TAP_LAW[temp]
+    """Tap voltage at temp from its 27 C trim reading and the typical law.
+
+    The law is a quadratic fitted to the typical core run, so it serves any
+    temperature of the specification's range.
+    """
+    if not LAW_RANGE[0] <= temp <= LAW_RANGE[1]:
+        raise MeasureError(f"{temp} C lies outside the typical tap law ({LAW_RANGE[0]} to {LAW_RANGE[1]} C)")
+    return tap_27 * float(np.polyval(LAW_FIT, temp))
 
 
 def power_up(time, taps, comparators, flag, vdd, temp, taps_27, settle_share=0.1):

@@ -237,3 +237,77 @@ def test_logged():
         measure.logged("trip_vdd\n", "trip_vdd")
     with pytest.raises(measure.MeasureError):
         measure.logged("trip_vdd 1.o8\n", "trip_vdd")
+
+
+# ------------------------------------------------------------------------------
+# Tap law, states and trim constants
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temp", [-16, 74, 86])
+def test_expected_tap_between_table_points(temp):
+    below = max(t for t in measure.TAP_LAW if t < temp)
+    above = min(t for t in measure.TAP_LAW if t > temp)
+    share = (temp - below) / (above - below)
+    linear = measure.TAP_LAW[below] + share * (measure.TAP_LAW[above] - measure.TAP_LAW[below])
+    assert measure.expected_tap(0.5, temp) == pytest.approx(0.5 * linear, rel=2e-3)
+    assert measure.expected_tap(1.0, temp) == pytest.approx(2 * measure.expected_tap(0.5, temp))
+
+
+def test_expected_tap_rises_with_temperature():
+    assert measure.expected_tap(0.5, 80) > measure.expected_tap(0.5, 27) > measure.expected_tap(0.5, -10)
+
+
+@pytest.mark.parametrize("temp", [-41, 126])
+def test_expected_tap_outside_law_fails(temp):
+    with pytest.raises(measure.MeasureError):
+        measure.expected_tap(0.5, temp)
+
+
+def test_power_up_between_table_points():
+    time, taps, comparators, flag, taps_27 = power_up_case(125)
+    law = measure.expected_tap(1.0, 86) / measure.expected_tap(1.0, 125)
+    taps = [tap * law for tap in taps]
+    comparators = [np.where(time > 8e-6, VDD, 0.0), np.where(time > 8e-6, VDD, 0.0)]
+    t_valid, flag_ok, _ = measure.power_up(time, taps, comparators, flag, VDD, 86, taps_27)
+    assert flag_ok
+    assert 7.9e-6 < t_valid < 8.1e-6
+
+
+def test_levels_ok_both_ways():
+    inside = (True, False, True)
+    assert measure.levels_ok((VDD, 0.0, VDD), inside, VDD)
+    assert not measure.levels_ok((0.0, VDD, 0.0), inside, VDD)
+    assert not measure.levels_ok((VDD, 0.0, 0.5 * VDD), inside, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.levels_ok((VDD, 0.0), inside, VDD)
+
+
+def test_trim_constants(tmp_path):
+    path = tmp_path / "trim.ctl"
+    path.write_text("set d_cold = 0.003\nset d_hot  = 0.004\nset r_cold = 1.1\nset r_hot  = 0.9\n")
+    assert measure.trim_constants(path) == {"d_cold": 0.003, "d_hot": 0.004, "r_cold": 1.1, "r_hot": 0.9}
+
+
+@pytest.mark.parametrize("text", ["set d_cold = 0.003\n", "set d_cold = x\nset d_hot = 1\nset r_cold = 1\nset r_hot = 1\n"])
+def test_trim_constants_garbled(tmp_path, text):
+    path = tmp_path / "trim.ctl"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_constants(path)
+
+
+def test_trim_constants_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.trim_constants(tmp_path / "absent.ctl")
+
+
+def test_trim_readings_in_code_order():
+    readings = measure.trim_readings(trim_log(codes=reversed(range(16)), choice=None))
+    taps, vrefs = readings["hot"]
+    assert taps[0] == pytest.approx(0.48) and taps[15] == pytest.approx(0.405)
+    assert np.all(vrefs == pytest.approx(0.4995))
+
+
+def test_trim_readings_missing_code():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_readings(trim_log(codes=range(15), choice=None))
