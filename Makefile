@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/lastemp_guard.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 
 .PHONY: all setup tables core trip powerup test unit signoff crossings clean layout layout-png
@@ -15,7 +16,7 @@ all: test
 # ------------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk==1.0.2
 	@for tool in ngspice $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing PDK: PDK_ROOT/ihp-sg13g2"; exit 1; }
@@ -36,7 +37,7 @@ core: setup
 # Drawn core
 # ------------------------------------------------------------------------------
 
-layout:
+layout: setup
 	$(PYTHON) layout/lastemp_core.py --out build/gds/lastemp_core.gds
 
 layout-png: layout
@@ -46,10 +47,10 @@ layout-png: layout
 # Main job: trip points at the typical corner
 # ------------------------------------------------------------------------------
 
-trip: setup
+trip: layout
 	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 0
 
-powerup: setup
+powerup: layout
 	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
@@ -59,11 +60,16 @@ powerup: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# Every configuration is run whole, and a verdict other than PASS or OPEN
+# fails the target after all of them have run.
+signoff: layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	  tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff.$$name.log; \
+	  tail -n 1 build/signoff.$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
