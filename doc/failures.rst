@@ -136,16 +136,42 @@ the sources' transient waveforms, so the hot bus decoded code 15 for a few
 points and the hot trip read 4 C late. The staircase now sits on its own
 source, and every waveform is made flat before the DC sweeps.
 
-4.3 Trip sweeps are slow and coarse (open)
-------------------------------------------
+4.3 Trip sweeps were slow, coarse and could settle in the wrong state
+---------------------------------------------------------------------
 
-The whole circuit falls back to transient operating points at several
-comparator flips in each DC temperature sweep. Each sweep therefore starts
-inside the window, far from both trips, uses 1 C steps, and a trip run takes
-about 145 s at tt. The same code gave hot trips 1 C apart in two sweeps, so a
-trip point is known to about 1 C.
+Every ``dc`` command of the first trip bench began with a fresh operating
+point. Newton failed from scratch on the whole circuit, and ngspice went on
+through gmin stepping, source stepping and a 10 us transient operating point,
+about 15 s each time. The same chain ran at every comparator flip inside a
+sweep. A from-scratch operating point at 78 C, inside the hot hysteresis band,
+settled in the hot state, although the in-window state also exists there, so
+a fallback inside a band can read the wrong branch. This is the likely cause
+of the cold rising edge that read 2.5 C high at tt.
 
-4.4 Slow table sweeps from a tight abstol
+The trip bench is now a command bench (``benches/trip.py``). Only its first
+operating points come from scratch. Every later run starts from a full
+nodeset of an earlier solution, with gmin stepping, source stepping and the
+transient operating point switched off, so a failing point stops the sweep
+instead of jumping to a guess. Each branch is swept in 2 C steps until the
+sweep stops or its comparators leave the branch, and then in 0.1 C steps from
+the exact solution of its last coarse point. At tt the cold rising edge moved
+from -4.5 C to -7.2 C, which agrees with the finer run of the review.
+
+4.4 Trim codes could not be stepped in DC
+-----------------------------------------
+
+A DC sweep of the trim code, and an operating point with a changed code
+started from another code's nodeset, both failed where the bit buffers switch
+rail to rail (NaN in the comparators' mirror nodes at tt). A Gray-code sweep
+with 0.024 V steps at the buffer threshold passed at tt but failed at the slow
+corner. The trim is read in a transient that starts from the mid-scale
+operating point and steps both buses from 8 up to 15 and then from 7 down
+to 0. The first order, which jumped from 15 to 0, left the code-0 reading
+0.37 mV short of settled at the slow corner, so the one remaining jump (15 to
+7) gets four slots. Each reading must move less than 0.02 % over the last
+0.4 us of its slot, or the run fails.
+
+4.5 Slow table sweeps from a tight abstol
 -----------------------------------------
 
 The first gm/ID decks used ``abstol=1e-16``, and PSP fell back to gmin stepping
