@@ -30,5 +30,11 @@ dc temp -40 125 1
 let vr1 = v(xdut.r1top) - v(xdut.src)
 let idd = -i(vsup)
 wrdata core_sweep.txt vr1 v(tap_cold) v(tap_hot) v(xdut.src) v(xdut.dr1) v(xdut.ng) v(xdut.pg) v(xdut.c1) v(xdut.c2) v(xdut.vcas) v(xdut.s132) v(nbias) v(xdut.sense) idd
+
+* hot tap, 80 C over 27 C
+meas dc hot_27 find v(tap_hot) at=27
+meas dc hot_80 find v(tap_hot) at=80
+let hot_ratio = hot_80 / hot_27
+echo "hot_ratio = $&hot_ratio"
 .endc
 .end

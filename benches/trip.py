@@ -56,12 +56,16 @@ xload flag_n flag vdd 0 sg13g2_inv_1
 cload flag 0 20f
 """
 
-# Every operating point after the first starts from a full nodeset, and a
-# failing point must stop the sweep at once. gmin and source stepping and the
-# transient operating point start from scratch, and inside a hysteresis band
-# they can settle in the other comparator state, so all three are off.
-BRANCH_OPTIONS = ".option gminsteps=0 srcsteps=0\n"
-BRANCH_CONTROL = "optran 1 0 0 0 1u 0\n"
+# Source stepping and the transient operating point start from scratch, and
+# inside a hysteresis band they can settle in the other comparator state, so
+# no sweep uses them. Coarse sweeps keep dynamic gmin stepping, which starts
+# from the last solution and settles the first point of a sweep whose nodeset
+# is only close. Fine sweeps start from an exact solution and stop at their
+# first failing point. The trim transient's operating point lies where only
+# one state exists and keeps every fallback.
+FALLBACK_ALL = "optran 1 1 1 100n 10u 0\n"
+FALLBACK_GMIN = "optran 1 1 0 0 1u 0\n"
+FALLBACK_OFF = "optran 1 0 0 0 1u 0\n"
 
 
 def deck(title, supply, body, options="", start=""):
@@ -142,11 +146,11 @@ def trim(folder, start):
         points.append(f"{time + EDGE:g} {code - MID[0]} {time + slot:g} {code - MID[0]}")
         time += slot
         ends.append(time)
-    body = (BRANCH_CONTROL + f"option temp = {TRIM_TEMP}\n"
+    body = (FALLBACK_ALL + f"option temp = {TRIM_TEMP}\n"
             f"alter @vtrim_step[pwl] = [ {' '.join(points)} ]\n"
             f"tran {SLOT / 100:g} {time:g} 0 {SLOT / 10:g}\n"
             "wrdata trim.txt v(xdut.tap_cold) v(xdut.tap_hot) v(vref)\n")
-    spice.run(folder, "trim", deck("trim", TRIM_VDD, body, BRANCH_OPTIONS, start))
+    spice.run(folder, "trim", deck("trim", TRIM_VDD, body, start=start))
     data = measure.read_wrdata(folder / "trim.txt")
     times = measure.column(data, r"time")
     readings = []
@@ -214,7 +218,7 @@ def coarse_runs(folder, states, vdd, settings):
     Newton lands on the other state, whichever comes first."""
     for state in {branch[2] for branch in BRANCHES}:
         setting = settings[state]
-        body = BRANCH_CONTROL + codes(*setting)
+        body = FALLBACK_GMIN + codes(*setting)
         if state in STATES_AT:
             body += f"option temp = {STATES_AT[state]}\nop\nwrite state_{state}.raw {PROBES}\n"
         for name, _, start, temp, limit, _ in BRANCHES:
@@ -227,7 +231,7 @@ def coarse_runs(folder, states, vdd, settings):
                      "delete all\n"
                      f"write {name}_{state}_coarse.raw\n")
         spice.run(folder, f"coarse_{state}", deck(f"coarse sweeps from {state}", vdd, body,
-                  BRANCH_OPTIONS, states[state]), sweep_may_stop=True)
+                  start=states[state]), sweep_may_stop=True)
 
 
 def fine_run(folder, name, state, temp, limit, branch, vdd, setting):
@@ -247,11 +251,11 @@ def fine_run(folder, name, state, temp, limit, branch, vdd, setting):
         raise measure.MeasureError(f"{name} {state}: no edge between {temp} and {limit} C")
     flag_ok = flag_held(coarse, held, branch, vdd)
 
-    body = (BRANCH_CONTROL + codes(*setting) + f"option temp = {last:g}\nop\n"
+    body = (FALLBACK_OFF + codes(*setting) + f"option temp = {last:g}\nop\n"
             f"dc temp {last:g} {last + sign * (COARSE_STEP + FINE_STEP):g} {sign * FINE_STEP:g}\n"
             f"write {name}_{state}_fine.raw {PROBES}\n")
     spice.run(folder, f"fine_{name}_{state}", deck(f"fine sweep, {name} from {state}", vdd, body,
-              BRANCH_OPTIONS, spice.nodeset(coarse, held - 1)), sweep_may_stop=True)
+              start=spice.nodeset(coarse, held - 1)), sweep_may_stop=True)
     fine = spice.read_raw(folder / f"{name}_{state}_fine.raw")
     fine_temps = fine["temp-sweep"]
     if abs(fine_temps[0] - last) > 1e-6:
