@@ -28,9 +28,9 @@ STEP_COLD = 1 / 125     # one rhigh unit at tap s125
 STEP_HOT = 1 / 94       # one rhigh unit at tap s094
 MID = (8, 8)
 
-SLOT = 2e-6             # one trim code
+SLOT = 3e-6             # one trim code
 EDGE = 10e-9
-SETTLED = 2e-4          # a reading moves less than this share over the last 0.4 us of its slot
+SETTLED = 2e-4          # a reading moves less than this share over the last fifth of its slot
 JUMP_SLOTS = 4
 TRIM_PINS = f".include {ROOT}/benches/trim_pins.inc"
 

@@ -132,3 +132,112 @@ for them before this table was written.
      - None yet; the port table must give the longest VREF rise that the
        delay covers.
      - the late VREF run at -25 C is not built yet
+
+3. Review of the first cut and of revision 3
+============================================
+
+The first cut was reviewed by reading its netlists and benches and by block
+and whole-circuit runs, and the changes of revision 3 were read against the
+specification. The table below lists each case. A reworked core and a
+reworked comparator and ready block were designed and simulated against
+R3.1, R3.2, R3.6, R3.7 and R3.11, but neither is in the landed circuit yet,
+for the reasons given in the design failures (sections 1.5 and 2.5), so those
+cases stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - At 80 C and 1.08 V the cascode on M2 has under 4 UT, and the hot trip
+       moves 3 to 4 C across the supply range.
+     - serious
+     - Not fixed in the landed core. The reworked core holds both taps within
+       0.1 % from 1.08 to 1.32 V at every corner, but settles too slowly at
+       power-up (design failures, section 1.5).
+     - project rows ``trip_trimmed_supply`` and ``hysteresis_supply``;
+       ``taps_over_supply`` is listed as not built
+   * - R3.2
+     - A comparator without bias makes the XOR read safe.
+     - serious
+     - Not fixed in the landed comparator (no bias-good output yet).
+     - ``bias_off`` is listed as not built
+   * - R3.3
+     - Trimmed trips are never checked away from each corner's own supply.
+     - serious
+     - Trip rows at 1.08 and 1.32 V at every corner, trimmed at 1.2 V.
+     - ``trip_trimmed_supply``, ``hysteresis_supply``
+   * - R3.4
+     - Edges read in 1 C steps, and a DC sweep after gmin and source stepping
+       read the cold rising edge 2.5 C high.
+     - serious
+     - Each branch is followed from a nodeset, and its edge is refined in
+       0.1 C steps from the exact solution of its last coarse point, with no
+       fallback inside a hysteresis band (design failures, section 4.3). At tt the cold
+       rising edge moved from -4.5 C to -7.2 C.
+     - ``trip_trimmed``, ``hysteresis``; the 0.05 C comparison target is
+       listed as not built; ``tests/test_spice.py``
+   * - R3.5
+     - One trip run in eight gives no value.
+     - serious
+     - Trip operating points come from nodesets, and the trim readings are
+       checked for settling instead of being taken blindly.
+     - ``flag_trimmed_mismatch``, ``trim_code_margin``,
+       ``trip_untrimmed_cold``, ``trip_untrimmed_hot``
+   * - R3.6
+     - A 0.24 V supply step moves the flag both ways next to the trips.
+     - serious
+     - Not fixed in the landed circuit.
+     - ``supply_steps`` is listed as not built
+   * - R3.7
+     - Slow ramps and power-up next to a trip raise the flag.
+     - serious
+     - Not fixed in the landed ready block (no lock-out yet).
+     - ``powerup_flag_low`` now runs at -16 and 86 C too; the 200 us ramp
+       rows are listed as not built
+   * - R3.8
+     - Start-up takes longer next to the hot trip.
+     - serious
+     - None needed in the landed circuit, which is valid within 20 us next
+       to both trips.
+     - ``startup`` at -40, -16, 0, 27, 74, 86 and 125 C
+   * - R3.9
+     - Open trim pins float, VREF draws more than planned, the start-up
+       pull-up comment is wrong, wire loads are missing and the ready bench
+       uses an ideal bias.
+     - moderate
+     - Not fixed in the landed circuit. The drawn core now gives real wire
+       loads on its own nets in ``signoff/lastemp_core.toml``.
+     - ``trim_pulldowns`` and ``sizing_citations`` are listed as open
+   * - R3.10
+     - supply_ok cannot see a VREF that rises with the supply.
+     - serious
+     - VREF is an input condition of the port table, not yet written.
+     - ``vref_conditions`` is listed as not built
+   * - R3.11
+     - The lowest supply with the flag high is about 1.02 V.
+     - serious
+     - Not fixed in the landed ready block.
+     - ``supply_threshold`` is listed as not built
+   * - R3.12
+     - Power-up inside the cold hysteresis band reads outside.
+     - serious
+     - By design. The startup row runs at 0 C, outside the band.
+     - ``startup`` at 0 C
+   * - R3.13
+     - The step criterion allowed a false alarm inside the window.
+     - moderate
+     - Not fixed in the landed circuit.
+     - ``supply_steps`` is listed as not built
+   * - R3.14
+     - The CI budget does not close at 80 s a trip run.
+     - moderate
+     - A trip run now takes 1.5 to 2.5 min of CPU, which is over the 50 s
+       aimed for, because the whole circuit needs fallback operating points
+       at its start states and coarse folds (design failures, section 4.3).
+     - the wall time of ``.ci/run``, recorded in the README (Results)

@@ -52,6 +52,35 @@ device now watches ``vcas``, which rises only when the mirrors carry current,
 and the injector is 1 um wide. The core settles within 1 % in 6.5 us at tt and
 10.1 us at ss, 125 C, 1.08 V.
 
+1.5 Reworked core not landed (open)
+-----------------------------------
+
+A reworked core was designed against R3.1 and simulated with its own block
+benches (``signoff sim`` of its core and start-up benches at tt, slow and
+fast). It has regulated NMOS cascodes with 0.6 pF on each cascode gate,
+self-biased PMOS cascode mirrors of 40u x 20u in four fingers, a three-unit
+source resistor, trim pull-downs and a 134-unit string. It met the hot tap
+ratio within 0.3 % at every corner, 7.2 UT or more on M1 and M2 at 125 C, an
+injection of 0.034 % or less at 80 C, both taps within 0.1 % from 1.08 to
+1.32 V at every corner, and a hot tap sigma of 0.60 % over 30 samples at tt.
+
+Its power-up failed. After a 1 us ramp the taps settled in 38 us at tt and
+24 us at fast, and at ss, -40 C and 1.08 V the core was in a wrong state at
+40 us. The injector overcharges ng to about 0.6 V, M1 drops into deep
+triode, and the I/4 follower sink needs tens of microseconds to discharge
+about 20 pF of pair gates. Five start-up variants (sensing nbias, injecting
+into dr1, also sensing ng, a narrower injector, an extra sink gated by the
+cascode bias) did not mend it. The whole-circuit trip bench also read a trim
+tap drifting 0.3 mV/us with it at the slow corner. The first-cut core stays
+in the circuit until the start-up holds the cascode gates and clamps ng.
+
+The same work found that the kit's PSP model gives several times less
+current per micron for a single finger wider than about 10 um than for the
+same width in 10 um fingers (an 80 um PMOS finger carried 4.9 nA/um against
+30.7 nA/um in eight fingers, at equal bias, in an operating-point run at tt).
+The first-cut core's 48 um pair and the comparator's 40 um input pair are
+single fingers, so their sizes rest on suspect figures.
+
 2. Comparator
 =============
 
@@ -116,6 +145,16 @@ offsets the RC spread, brought the spread to 1.35 times.
 Minimum-length PMOS devices leaked. PMOS at 0.3 um and narrower devices bring
 it to 10 nA.
 
+3.5 Flag rises at power-up next to the cold trip (open)
+------------------------------------------------------
+
+At the slow corner and -16 C the flag reached 1.11 V before the circuit was
+valid at 13.6 us (``signoff sim`` of the power-up bench, slow, temp=-16). The
+ready block gates the flag with window, supply_ok and its delay only, and
+window and supply_ok can both be high for a moment while the core current
+rises. The low-voltage lock-out and bias-good inputs of R3.2 and R3.7 are
+the fix, and the reworked ready block that has them is not landed yet.
+
 4. Benches
 ==========
 
@@ -169,9 +208,25 @@ operating point and steps both buses from 8 up to 15 and then from 7 down
 to 0. The first order, which jumped from 15 to 0, left the code-0 reading
 0.37 mV short of settled at the slow corner, so the one remaining jump (15 to
 7) gets four slots. Each reading must move less than 0.02 % over the last
-0.4 us of its slot, or the run fails.
+fifth of its slot, or the run fails. Slots of 2 us left one mismatch sample
+in the first eight at the slow corner 0.080 mV outside that bound at code 15,
+so a slot is 3 us.
 
-4.5 Slow table sweeps from a tight abstol
+4.5 Trim readings settle slowly on the extracted core (open)
+------------------------------------------------------------
+
+With the extracted core, each trim code change disturbed both taps (cold
++23 mV, hot +10 mV at the 8 to 9 step, slow corner) and they recovered with
+a time constant of about 1.5 us, so a reading 1.8 us into a 2 us slot was
+still 9 mV from its final value. The trip bench's settling check caught it,
+but the power-up bench, whose trim reads at the same point without a check,
+would choose codes from such readings. The bit lines run beside the string
+taps in the drawn core and couple into them. Until the trim waits long
+enough or the bit lines are shielded, the whole-circuit rows simulate the
+schematic core, and the drawn core is judged on its own (DRC, LVS and the
+hot tap ratio on its extracted netlist).
+
+4.6 Slow table sweeps from a tight abstol
 -----------------------------------------
 
 The first gm/ID decks used ``abstol=1e-16``, and PSP fell back to gmin stepping
