@@ -1,0 +1,75 @@
+# ==============================================================================
+# test_trip.py : branch and trim logic of the trip bench
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import trip  # noqa: E402
+
+VDD = 1.2
+
+
+def branch_vectors(cold, hot, flag):
+    return {"v(xdut.cold_ok)": np.array(cold, dtype=float) * VDD,
+            "v(xdut.hot_ok)": np.array(hot, dtype=float) * VDD,
+            "v(flag)": np.array(flag, dtype=float) * VDD}
+
+
+def test_held_count_inside_ends_where_hot_rises():
+    vectors = branch_vectors([1, 1, 1, 1, 1], [0, 0, 0, 1, 1], [1, 1, 1, 0, 0])
+    assert trip.held_count(vectors, "inside", VDD) == 3
+
+
+def test_held_count_inside_ends_where_cold_falls():
+    vectors = branch_vectors([1, 1, 0, 0], [0, 0, 0, 0], [1, 1, 0, 0])
+    assert trip.held_count(vectors, "inside", VDD) == 2
+
+
+def test_held_count_whole_sweep_and_wrong_start():
+    vectors = branch_vectors([1, 1, 1], [1, 1, 1], [0, 0, 0])
+    assert trip.held_count(vectors, "hot", VDD) == 3
+    assert trip.held_count(vectors, "cold", VDD) == 0
+    assert trip.held_count(vectors, "inside", VDD) == 0
+
+
+def test_flag_held_both_ways():
+    vectors = branch_vectors([1, 1, 1], [0, 0, 1], [1, 1, 0])
+    assert trip.flag_held(vectors, 2, "inside", VDD)
+    assert not trip.flag_held(vectors, 3, "inside", VDD)
+    low = branch_vectors([0, 0], [0, 0], [0, 0.5])
+    assert trip.flag_held(low, 1, "cold", VDD)
+    assert not trip.flag_held(low, 2, "cold", VDD)
+
+
+def test_held_count_needs_comparator_vectors():
+    with pytest.raises(KeyError):
+        trip.held_count({"v(flag)": np.ones(3)}, "inside", VDD)
+
+
+def test_trim_order_reads_every_code_once_with_one_long_slot():
+    order = trip.trim_order()
+    codes = [code for code, _ in order]
+    assert codes[0] == trip.MID[0]
+    assert sorted(codes) == list(range(16))
+    steps = [abs(b - a) for a, b in zip(codes, codes[1:])]
+    assert steps.count(1) == 14 and max(steps) == 8
+    long_slots = [code for code, slot in order if slot > trip.SLOT]
+    assert long_slots == [trip.MID[0] - 1]
+
+
+@pytest.mark.parametrize("branch, sign, probe, sense", [
+    ("inside", 1, "hot_ok", ">"), ("inside", -1, "cold_ok", "<"),
+    ("hot", -1, "hot_ok", "<"), ("cold", 1, "cold_ok", ">")])
+def test_leaving_breakpoint(branch, sign, probe, sense):
+    assert trip.leaving(branch, sign, VDD) == f"v(xdut.{probe}) {sense} 0.6"
+
+
+def test_leaving_has_no_breakpoint_into_a_branch():
+    with pytest.raises(KeyError):
+        trip.leaving("hot", 1, VDD)

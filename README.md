@@ -60,9 +60,11 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make trip` | the main job: trim at 27 C, then the trip points at the typical corner |
-| `make test` | the unit tests of the measurements, then `signoff run` on `signoff/lastemp_guard.toml` |
+| `make trip` | the main job: trim at 27 C and 1.2 V, then the trip points at the typical corner |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
+`make layout` draws the core into `build/gds/lastemp_core.gds` (the sign-off
+targets run it first), and `make layout-png` redraws `doc/layout.png` from it.
 `make core`, `make powerup`, `make tables` and `make crossings` run the core
 block, the power-up bench, the gm/ID and delay tables, and the range
 crossings outside CI. `.ci/run` installs what the tests use and runs
@@ -71,20 +73,22 @@ crossings outside CI. `.ci/run` installs what the tests use and runs
 ## Tools
 
 The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with numpy and pytest, and `signoff`, the sign-off command installed on the
-machine. `signoff` is the project's sign-off: it runs the benches at the
-corners of the locked limits and holds each figure to the specification.
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+with numpy, pytest and gdstk, KLayout's Python module for the kit's PCells
+(`$PYTHON_EXE`), and `signoff`, the sign-off command installed on the machine.
+`signoff` is the project's sign-off: it runs the benches at the corners of
+the locked limits, checks the drawn core's DRC and LVS, and holds each figure
+to the specification. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top level `lastemp_guard` |
-| `benches/` | ngspice decks, the shared trim procedure and the post scripts |
-| `lastemp/` | the measurements that the benches' post scripts use |
-| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `benches/` | ngspice decks, the trip command bench, the shared trim procedure and the post scripts |
+| `lastemp/` | the measurements and the ngspice runner that the benches use |
+| `layout/` | the gdstk script that draws the core from the kit's PCells, and its picture script |
+| `signoff/` | the locked limits, the two sign-off configurations and the pending list |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test cases |
 | `tools/` | the gm/ID and delay table generator |
-| `doc/` | design review, failure notes, sizing tables |
+| `doc/` | design review, failure notes, sizing tables, the layout picture |
