@@ -192,6 +192,18 @@ def held_count(vectors, branch, vdd):
     return int(np.argmin(held)) if not np.all(held) else held.size
 
 
+def branch_start(vectors, temp, branch, vdd, what):
+    """Temperatures of a sweep and its number of leading points on the branch;
+    the sweep must start at temp and on the branch."""
+    temps = vectors["temp-sweep"]
+    if abs(temps[0] - temp) > 1e-6:
+        raise measure.MeasureError(f"{what} starts at {temps[0]} C, not {temp} C")
+    held = held_count(vectors, branch, vdd)
+    if held == 0:
+        raise measure.MeasureError(f"{what} starts off the branch at {temp} C")
+    return temps, held
+
+
 def flag_held(vectors, count, branch, vdd):
     flag = vectors["v(flag)"][:count]
     return bool(np.all(flag > 0.9 * vdd)) if FLAG[branch] else bool(np.all(flag < 0.1 * vdd))
@@ -240,12 +252,7 @@ def fine_run(folder, name, state, temp, limit, branch, vdd, setting):
     flag agreed with the branch at every point that held it."""
     sign = 1 if limit > temp else -1
     coarse = spice.read_raw(folder / f"{name}_{state}_coarse.raw")
-    temps = coarse["temp-sweep"]
-    if abs(temps[0] - temp) > 1e-6:
-        raise measure.MeasureError(f"{name} {state}: coarse sweep starts at {temps[0]}")
-    held = held_count(coarse, branch, vdd)
-    if held == 0:
-        raise measure.MeasureError(f"{name} {state}: the branch does not hold at {temp} C")
+    temps, held = branch_start(coarse, temp, branch, vdd, f"{name} {state}: coarse sweep")
     last = float(temps[held - 1])
     if held == temps.size and abs(last - limit) < COARSE_STEP:
         raise measure.MeasureError(f"{name} {state}: no edge between {temp} and {limit} C")
@@ -257,12 +264,7 @@ def fine_run(folder, name, state, temp, limit, branch, vdd, setting):
     spice.run(folder, f"fine_{name}_{state}", deck(f"fine sweep, {name} from {state}", vdd, body,
               start=spice.nodeset(coarse, held - 1)), sweep_may_stop=True)
     fine = spice.read_raw(folder / f"{name}_{state}_fine.raw")
-    fine_temps = fine["temp-sweep"]
-    if abs(fine_temps[0] - last) > 1e-6:
-        raise measure.MeasureError(f"{name} {state}: fine sweep starts at {fine_temps[0]}")
-    fine_held = held_count(fine, branch, vdd)
-    if fine_held == 0:
-        raise measure.MeasureError(f"{name} {state}: fine sweep starts off the branch")
+    fine_temps, fine_held = branch_start(fine, last, branch, vdd, f"{name} {state}: fine sweep")
     if fine_held >= round((COARSE_STEP + FINE_STEP) / FINE_STEP) + 1:
         raise measure.MeasureError(f"{name} {state}: fine sweep held the branch past the coarse edge")
     edge = float(fine_temps[fine_held - 1] + sign * FINE_STEP / 2)

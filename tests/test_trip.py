@@ -73,3 +73,14 @@ def test_leaving_breakpoint(branch, sign, probe, sense):
 def test_leaving_has_no_breakpoint_into_a_branch():
     with pytest.raises(KeyError):
         trip.leaving("hot", 1, VDD)
+
+
+def test_branch_start_checks_start_and_branch():
+    vectors = branch_vectors([1, 1, 1], [0, 0, 1], [1, 1, 0])
+    vectors["temp-sweep"] = np.array([27.0, 29.0, 31.0])
+    temps, held = trip.branch_start(vectors, 27.0, "inside", VDD, "sweep")
+    assert held == 2 and temps[held - 1] == 29.0
+    with pytest.raises(trip.measure.MeasureError):
+        trip.branch_start(vectors, 25.0, "inside", VDD, "sweep")
+    with pytest.raises(trip.measure.MeasureError):
+        trip.branch_start(vectors, 27.0, "hot", VDD, "sweep")
