@@ -203,9 +203,11 @@ cases stay open in ``signoff/pending``.
    * - R3.8
      - Start-up takes longer next to the hot trip.
      - serious
-     - None needed in the landed circuit, which is valid within 20 us next
-       to both trips.
-     - ``startup`` at -40, -16, 0, 27, 74, 86 and 125 C
+     - Not fixed. The landed circuit is valid within 8.1 to 19 us at 20 of
+       the 21 points, but needs 23.4 us at slow and 74 C, where the taps
+       overshoot at power-up and the hot comparator decides with little
+       overdrive.
+     - ``startup`` at -40, -16, 0, 27, 74, 86 and 125 C (open)
    * - R3.9
      - Open trim pins float, VREF draws more than planned, the start-up
        pull-up comment is wrong, wire loads are missing and the ready bench
@@ -237,7 +239,8 @@ cases stay open in ``signoff/pending``.
    * - R3.14
      - The CI budget does not close at 80 s a trip run.
      - moderate
-     - A trip run now takes 1.5 to 2.5 min of CPU, which is over the 50 s
-       aimed for, because the whole circuit needs fallback operating points
-       at its start states and coarse folds (design failures, section 4.3).
+     - Not met. A trip run takes about 105 s of CPU (95 to 170 s with eight
+       runs at a time on eight cores), over the 50 s aimed for, because the
+       whole circuit needs fallback operating points at its start states and
+       coarse folds (design failures, section 4.3).
      - the wall time of ``.ci/run``, recorded in the README (Results)
