@@ -30,7 +30,6 @@ MID = (8, 8)
 
 SLOT = 3e-6             # one trim code
 EDGE = 10e-9
-SETTLED = 2e-4          # a reading moves less than this share over the last fifth of its slot
 JUMP_SLOTS = 4
 TRIM_PINS = f".include {ROOT}/benches/trim_pins.inc"
 
@@ -138,7 +137,9 @@ def trim(folder, start):
 
     A transient from the mid-scale operating point steps both buses through
     the codes. A DC sweep of the code fails where the bit buffers switch rail
-    to rail, and a transient does not.
+    to rail, and a transient does not. The largest movement of a reading over
+    the last fifth of its slot, as a share of the reading, is returned too,
+    so that a row can hold the readings to being settled.
     """
     order = trim_order()
     points, ends, time = ["0 0"], [], 0.0
@@ -154,18 +155,17 @@ def trim(folder, start):
     data = measure.read_wrdata(folder / "trim.txt")
     times = measure.column(data, r"time")
     readings = []
+    movement = 0.0
     for pattern in (r"v\(xdut\.tap_cold\)", r"v\(xdut\.tap_hot\)", r"v\(vref\)"):
         wave = measure.column(data, pattern)
         values = np.empty(16)
         for (code, _), end in zip(order, ends):
             late, early = (np.interp(end - SLOT * share, times, wave) for share in (0.05, 0.25))
-            if abs(late - early) > SETTLED * abs(late):
-                raise measure.MeasureError(f"trim: {pattern} at code {code} moves "
-                                           f"{(late - early) * 1e3:.3f} mV late in its slot")
+            movement = max(movement, abs(late - early) / abs(late))
             values[code] = late
         readings.append(values)
     taps_cold, taps_hot, vrefs = readings
-    return (taps_cold, vrefs), (taps_hot, vrefs)
+    return (taps_cold, vrefs), (taps_hot, vrefs), movement
 
 
 COMPARATORS = {"inside": (True, False), "hot": (True, True), "cold": (False, False)}
@@ -303,7 +303,7 @@ def main():
         points.append(("inside_mid", TRIM_TEMP, vdd, MID))
     first = start_states(folder, vdd, points)
     first.setdefault("inside_mid", first["trim_mid"])
-    (taps_cold, vrefs_cold), (taps_hot, vrefs_hot) = trim(folder, first["trim_mid"])
+    (taps_cold, vrefs_cold), (taps_hot, vrefs_hot), movement = trim(folder, first["trim_mid"])
     constants = measure.trim_constants(ROOT / "benches" / "trim.ctl")
     chosen = (measure.nearest_code(taps_cold - (vrefs_cold - constants["d_cold"]) * constants["r_cold"], 0.0),
               measure.nearest_code(taps_hot - (vrefs_hot + constants["d_hot"]) * constants["r_hot"], 0.0))
@@ -337,6 +337,7 @@ def main():
         "code_hot": chosen[1],
         "code_margin": min(min(code, 15 - code) for code in chosen),
         "code_law_err_pct": law_error,
+        "trim_late_pct": movement * 100,
     })
 
 

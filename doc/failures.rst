@@ -233,10 +233,12 @@ corner. The trim is read in a transient that starts from the mid-scale
 operating point and steps both buses from 8 up to 15 and then from 7 down
 to 0. The first order, which jumped from 15 to 0, left the code-0 reading
 0.37 mV short of settled at the slow corner, so the one remaining jump (15 to
-7) gets four slots. Each reading must move less than 0.02 % over the last
-fifth of its slot, or the run fails. Slots of 2 us left one mismatch sample
-in the first eight at the slow corner 0.080 mV outside that bound at code 15,
-so a slot is 3 us.
+7) gets four slots. The project row ``trim_settled`` holds every reading to
+a movement of 0.02 % or less over the last fifth of its slot. Slots of 2 us
+left one mismatch sample in the first eight at the slow corner 0.080 mV
+outside that bound at code 15, so a slot is 3 us. A first version voided the
+run instead of printing the movement, which also hid the swapped-bit fault,
+whose two-unit steps settle more slowly.
 
 4.5 Trim readings settle slowly on the extracted core (open)
 ------------------------------------------------------------
