@@ -142,12 +142,19 @@ xp7  nbias pcas  d7  vdd sg13_lv_pmos w=10u l=10u
 * A 0.15u x 20u follower drops 0.45 to 0.55 V, which keeps xc1 saturated at
 * ff and 125 C, where ng falls to 80 mV.
 xsf  vdd   dr1   ng  vss sg13_lv_nmos w=0.15u l=20u
-xsk  ng    nbias vss vss sg13_lv_nmos w=6u l=12u        ; follower sink, I/8
+xsk  ng    nbias vss vss sg13_lv_nmos w=6u l=6u         ; follower sink, I/4
 
 * follower bypass
 * The follower drives the pair gates, a pole inside M1's loop. 0.3 pF from
 * dr1 to ng holds it at every corner.
 xcf  dr1   ng    cap_cmim w=14u l=14u
+
+* regulator compensation
+* 0.6 pF on each cascode gate makes it the dominant pole of its regulator.
+* Without it the M2 regulator wandered by 0.4 V for 60 us after power-up at
+* ff and 125 C.
+xcv  vcas  vss   cap_cmim w=25u l=25u
+xcv1 vcas1 vss   cap_cmim w=25u l=25u
 
 * bias output
 * I/4 per square, 0.14 uA per square at 27 C, with its source on vss.
