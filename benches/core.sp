@@ -1,7 +1,7 @@
 * core.sp : PTAT core over temperature and supply
 * ==============================================================================
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=500 gminsteps=50 srcsteps=50
 .save v(tap_cold) v(tap_hot) v(nbias) i(vsup) i(vload) i(vinj) i(voff) i(vr1) i(vnb)
 + v(xdut.r1top) v(xdut.src) v(xdut.c1) v(xdut.c2)
 
