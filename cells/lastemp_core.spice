@@ -114,21 +114,21 @@ xrs3 rs2   vss   vss rhigh w=2u l=11u
 * 6 mV, which moved V_R1 by 0.2 %.
 xc1  dr1   vcas1 c1  vss sg13_lv_nmos w=20u l=2u ng=2   ; weak inversion, 5 UT or less of VGS headroom
 xc2  pcas  vcas  c2  vss sg13_lv_nmos w=20u l=2u ng=2   ; as xc1
-xa1  vcas1 c1    src vss sg13_lv_nmos w=1u l=40u        ; I/8, VGS 0.31 to 0.33 V over T and corners
+xa1  vcas1 c1    src vss sg13_lv_nmos w=1u l=40u        ; I/8, VGS 0.30 to 0.33 V over T and corners
 xa   vcas  c2    src vss sg13_lv_nmos w=1u l=40u        ; as xa1
 
 * PMOS mirrors, 1:1, self-biased cascode
 * 40u x 20u in 10u fingers: moderate inversion at I, VSG 0.39 to 0.45 V at
 * 1.0 V, 0.2 % a pair at 800 um2 (the sizing tables, section 8). The cascode
-* gate pcas sits I x rsb below pg, so all mirror drains share one VSD (4 to
-* 5 UT) and the string mirror copies to 0.05 % from 1.08 to 1.32 V.
+* gate pcas sits I x rsb below pg, so all mirror drains share one VSD of
+* about 5 UT and the string current follows M2's to within the supply row.
 xm3  d3    pg    vdd vdd sg13_lv_pmos w=40u l=20u ng=4
 xm4  d4    pg    vdd vdd sg13_lv_pmos w=40u l=20u ng=4
 xm5  d5    pg    vdd vdd sg13_lv_pmos w=40u l=20u ng=4
 xp3  pg    pcas  d3  vdd sg13_lv_pmos w=40u l=10u ng=4
 xp4  dr1   pcas  d4  vdd sg13_lv_pmos w=40u l=10u ng=4
 xp5  s134  pcas  d5  vdd sg13_lv_pmos w=40u l=10u ng=4
-xrsb pg    pcas  vss rhigh w=0.5u l=64u                ; 0.25 MOhm, 2.8 UT at I
+xrsb pg    pcas  vss rhigh w=0.5u l=64u                ; about 4 UT at I
 
 * bias copies, I/8 and I/4
 xm6  d6    pg    vdd vdd sg13_lv_pmos w=5u l=20u
@@ -139,7 +139,7 @@ xm7  d7    pg    vdd vdd sg13_lv_pmos w=10u l=20u
 xp7  nbias pcas  d7  vdd sg13_lv_pmos w=10u l=10u
 
 * level shift for the M1 gate
-* A 0.15u x 20u follower drops 0.45 to 0.55 V, which keeps xc1 saturated at
+* A 0.15u x 20u follower drops 0.44 to 0.51 V, which keeps xc1 saturated at
 * ff and 125 C, where ng falls to 80 mV.
 xsf  vdd   dr1   ng  vss sg13_lv_nmos w=0.15u l=20u
 xsk  ng    nbias vss vss sg13_lv_nmos w=6u l=6u         ; follower sink, I/4
@@ -165,7 +165,7 @@ xnb  nbias nbias vss vss sg13_lv_nmos w=6u l=6u
 * into vcas1 carries current. Running, its gate is near 0 V and its source at
 * ng (80 mV or more), so its off current stays far below 0.1 % of I at 80 C
 * even at the off-current limit (the sizing tables, section 6).
-xpu1 pu    vss   vdd vdd sg13_lv_pmos w=0.15u l=100u   ; stacked pull-up, 15 to 45 nA
+xpu1 pu    vss   vdd vdd sg13_lv_pmos w=0.15u l=100u   ; stacked pull-up, 28 nA at tt, 27 C
 xpu2 sense vss   pu  vdd sg13_lv_pmos w=0.15u l=100u
 xsn  sense vcas1 vss vss sg13_lv_nmos w=1u l=1u        ; vcas1 0.45 V or more once running
 xinj pcas  sense ng  vss sg13_lv_nmos w=1u l=0.13u     ; short channel, VT 0.4 V
