@@ -4,7 +4,7 @@ lastemp_guard flag with one window comparator's bias held off
 * ==============================================================================
 
 .option method=gear reltol=1e-4
-.save v(flag) v(xdut.cold_bias) v(xdut.hot_bias)
+.save v(flag) v(vref) v(xdut.tap_cold) v(xdut.tap_hot) v(xdut.cold_bias) v(xdut.hot_bias)
 
 * supply and reference, both ramp from 0 V in 1 us
 vsup  vdd      0 dc {vdd} pwl(0 0 1u 1.2)

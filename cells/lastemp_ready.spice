@@ -38,19 +38,20 @@ xrb10 b09   vss   vss rhigh w=0.5u l=150u
 * ------------------------------------------------------------------------------
 
 * an open vref pin falls to vss
-xsink  vref  nbias  vss  vss  sg13_lv_nmos  w=2.5u  l=12u
+xsink  vref  nbias  vss  vss  sg13_lv_nmos  w=2.5u  l=12u  $ 37 nA at tt, 20 nA slow, 92 nA fast (ready bench)
 
 * ------------------------------------------------------------------------------
 * Lock-out
 * ------------------------------------------------------------------------------
 
-* lv rises once vdd - vref exceeds the threshold of a narrow PMOS at the sink
-* current, about 0.8 to 0.95 V of vdd with VREF settled. Its sink is biased
-* from nbias, so its threshold moves against the PMOS threshold over process.
-xplv   lv     vref   vdd    vdd  sg13_lv_pmos  w=0.15u  l=2u
-xnlv   lv     nbias  vss    vss  sg13_lv_nmos  w=2.5u   l=8u
+* lv rises once vdd - vref exceeds the threshold of a narrow PMOS at its sink
+* current. No comparator is involved, so the flag is held low at any ramp rate
+* below the supply at which the comparators have headroom. The sink follows
+* nbias, which is largest where the PMOS threshold is smallest (ff, 125 C).
+xplv   lv     vref   vdd    vdd  sg13_lv_pmos  w=0.15u  l=2u  $ releases at 0.94 V tt, 0.99 V slow, 0.89 V fast
+xnlv   lv     nbias  vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ core nbias unit, about 45 nA at tt
 
-* Schmitt-free squaring, two minimum inverters
+* two minimum inverters square the slow lv edge
 xplv1  lv_b   lv     vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u
 xnlv1  lv_b   lv     vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xplv2  lv_ok  lv_b   vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u
@@ -59,6 +60,9 @@ xnlv2  lv_ok  lv_b   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
+
+* Gates are minimum size with l=0.3u PMOS, which leak 2.4 nA/um at ff and
+* 125 C against 15 nA/um at 0.13u (sizing tables section 6).
 
 * nand3 of window, supply_ok and lv_ok
 xpa1  en_a   window     vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u
@@ -82,7 +86,7 @@ xnc2  enable  en_b2    vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xpe   enable_b  enable  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.3u
 xne   enable_b  enable  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
-* drives the ramp resistor, 1.9 MOhm needs no strength
+* ramp driver, 1.9 MOhm needs no strength
 xpen3  ramp_drive  enable_b  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.3u
 xnen3  ramp_drive  enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
@@ -90,34 +94,45 @@ xnen3  ramp_drive  enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 * Ramp
 * ------------------------------------------------------------------------------
 
-* 1.9 MOhm and 2.2 pF, delay 4.7 us at tt with 1.8 pF, so 2.2 pF centres it
+* 1.9 MOhm and 2.2 pF
+* With 1.8 pF the delay was 4.7 us tt, 5.2 us slow and 4.0 us fast, so the
+* capacitor was raised by a fifth to centre it in 4 to 8 us.
 xrc1  ramp_drive  rc1     vss  rhigh  w=0.5u  l=200u
 xrc2  rc1         rc2     vss  rhigh  w=0.5u  l=200u
 xrc3  rc2         charge  vss  rhigh  w=0.5u  l=200u
 xcap  charge  vss  cap_cmim  w=38u    l=38u
 
-* clears 1.8 pF in a few ns, minimum length for the least off-current when hot
-xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ clears 2.2 pF in a few ns, least off-current, sizing tables section 6
 
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
 
 * busy falls once the PMOS current drops below the sink, at vdd - |vgs|.
-* A minimum-length PMOS is used for its wide threshold spread (|vgs| at the
-* sink current 0.41 V slow, 0.28 V tt, 0.16 V fast), which offsets the RC
-* spread. w=0.45u holds the mismatch near 10 mV.
-xpdet  busy   charge  vdd    vdd  sg13_lv_pmos  w=0.45u  l=0.13u
+* A minimum-length PMOS is used for its wide threshold spread, which offsets
+* the RC spread. w=0.45u holds the mismatch near 10 mV.
+xpdet  busy   charge  vdd    vdd  sg13_lv_pmos  w=0.45u  l=0.13u  $ threshold spread offsets the RC spread
 
-* minimum length keeps its off-current low, so busy holds high at power-up
-xndet  busy   charge  sense  vss  sg13_lv_nmos  w=0.3u   l=0.13u
+xndet  busy   charge  sense  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ least off-current, busy holds high at power-up
 
-* same unit as the vref sink, about 10 nA at tt
-xnlim  sense  nbias   vss    vss  sg13_lv_nmos  w=2.5u   l=8u
+xnlim  sense  nbias   vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ core nbias unit, sets the busy fall
 
 * minimum inverter, squares the slow busy edge
-xpdone  done  busy  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.3u
-xndone  done  busy  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xpdone  ramp_done  busy  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.3u
+xndone  ramp_done  busy  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* done latch, set by ramp_done and cleared by enable_b
+* A 0.24 V supply step up leaves charge below the new vdd for a few us, and at
+* ff the detector then reads busy again. The latch holds done until an input
+* of the flag gate falls.
+xpl1  lat1    enable_b   vdd    vdd  sg13_lv_pmos  w=1u    l=0.3u
+xpl2  done    done_n     lat1   vdd  sg13_lv_pmos  w=1u    l=0.3u
+xnl1  done    enable_b   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xnl2  done    done_n     vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xpl3  lat2    ramp_done  vdd    vdd  sg13_lv_pmos  w=1u    l=0.3u
+xpl4  done_n  done       lat2   vdd  sg13_lv_pmos  w=1u    l=0.3u
+xnl3  done_n  ramp_done  vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xnl4  done_n  done       vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Flag
@@ -129,8 +144,8 @@ xpf2  flag_b  done    vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u
 xnf1  flag_b  enable  fmid1  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 xnf2  fmid1   done    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
-* drives one sg13g2_inv_1 input and 20 fF
-xpout  flag  flag_b  vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u
-xnout  flag  flag_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+* output inverter
+xpout  flag  flag_b  vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  $ one sg13g2_inv_1 and 20 fF, sizing tables section 7
+xnout  flag  flag_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ as xpout
 
 .ends lastemp_ready
