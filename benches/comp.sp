@@ -11,9 +11,9 @@ lastemp_comp hysteresis comparator testbench
 * ------------------------------------------------------------------------------
 
 * The ramps run at 10 uV/us. Faster ramps add regeneration lag to both
-* thresholds (0.8 mV each at 500 uV/us), and the thresholds are read on the
-* source side of the 500 kOhm because the flip kicks the inp pin back by
-* about 0.3 mV.
+* thresholds, and even at this rate each reads about 0.3 mV beyond a DC sweep
+* at tt. The thresholds are read on the source side of the 500 kOhm because
+* the flip kicks the inp pin back by about 0.3 mV.
 .param vref  = 0.5
 .param span  = 15m
 .param rate  = 10

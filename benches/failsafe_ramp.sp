@@ -32,9 +32,11 @@ set t_vref = "$&t_vref"
 set ramp_vdd = "$&row_vdd"
 
 * VREF settled before the supply ramp starts
+* The step is held to 50 ns. At 200 ns, a comparator flip at vdd near 0.86 V
+* stopped the run with a timestep too small on vref (tt, -16 C).
 alter @vsup[pwl] = [ 0 0 200e-6 $ramp_vdd ]
 alter @vvref[pwl] = [ 0 0.5 1 0.5 ]
-tran 100n 230u 0 200n uic
+tran 100n 230u 0 50n uic
 meas tran flag_settled_max max v(flag)
 meas tran flag_settled_end find v(flag) at=230u
 set flag_settled_max = "$&flag_settled_max"
@@ -42,7 +44,7 @@ set flag_settled_end = "$&flag_settled_end"
 
 * VREF rising with the supply, settled when vdd reaches 0.9 V
 alter @vvref[pwl] = [ 0 0 $t_vref 0.5 1 0.5 ]
-tran 100n 230u 0 200n uic
+tran 100n 230u 0 50n uic
 meas tran flag_tracking_max max v(flag)
 meas tran flag_tracking_end find v(flag) at=230u
 
