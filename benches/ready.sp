@@ -144,6 +144,8 @@ set ratio = "$&vdiv_ratio"
 
 * supply thresholds, vdd ramped at 100 uV/us from 1.0 to 1.1 V and back,
 * which reads about 0.2 mV of comparator lag into each
+* window is held low, so the delay and its latch stay idle through the ramps
+alter @vwin[pwl] = [ 0 0 1 0 ]
 alter @vsup[pwl] = [ 0 0 1u 1.0 30u 1.0 1.03m 1.1 2.03m 1.0 ]
 tran 1u 2.03m 0 0.5u uic
 meas tran vdd_rise find v(vdd) when v(sok_out)=0.55 rise=1 from=30u
