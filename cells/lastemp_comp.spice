@@ -42,20 +42,20 @@ XMC1 left    vcasc   dl      vss sg13_lv_nmos w=40u   l=1u   $ 5 nA/sq, 0.07 V o
 XMC2 right   vcasc   dr      vss sg13_lv_nmos w=40u   l=1u   $ matches MC1
 
 * diode loads
-XM3  left    left    vdd     vdd sg13_lv_pmos w=3.2u  l=7u   $ 22 um2, 0.46 mV a device, sizing tables section 8
-XM4  right   right   vdd     vdd sg13_lv_pmos w=3.2u  l=7u   $ matches M3
+XM3  left    left    vdd     vdd sg13_lv_pmos w=1.8u  l=4u  $ 7.2 um2, 0.82 mV a device, sizing tables section 8
+XM4  right   right   vdd     vdd sg13_lv_pmos w=1.8u  l=4u  $ matches M3
 
 * cross-coupled loads
-XM6  left    right   vdd     vdd sg13_lv_pmos w=3.6u  l=7u   $ 1.125x M4, 6.1 mV hysteresis at 27 C (DC)
-XM7  right   left    vdd     vdd sg13_lv_pmos w=3.6u  l=7u   $ 1.125x M3
+XM6  left    right   vdd     vdd sg13_lv_pmos w=2.05u l=4u  $ 1.14x M4, 6.5 mV hysteresis at 27 C (DC)
+XM7  right   left    vdd     vdd sg13_lv_pmos w=2.05u l=4u  $ 1.14x M3
 
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
 
 * push-pull stage
-XM8  stage   right   vdd     vdd sg13_lv_pmos w=1u    l=7u   $ 1/3.2 of M4, light load on right
-XM9  mirror  left    vdd     vdd sg13_lv_pmos w=1u    l=7u   $ 1/3.2 of M3
+XM8  stage   right   vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ 1/3.2 of M4, light load on right
+XM9  mirror  left    vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ 1/3.2 of M3
 XM10 mirror  mirror  vss     vss sg13_lv_nmos w=1u    l=4u   $ gm/ID 24 at 0.09 uA
 XM11 stage   mirror  vss     vss sg13_lv_nmos w=1u    l=4u   $ matches M10
 
@@ -72,8 +72,8 @@ XMP2 out     stage   norpull vdd sg13_lv_pmos w=1u    l=0.13u $ as MP1
 * The load copies carry the tail current in either latch state. They must beat
 * a 0.8x copy of the tail held off, because with nbias pulled to vss the tail
 * still leaks about a tenth of its current at ff and 125 C.
-XMK1 alive   left    vdd     vdd sg13_lv_pmos w=1u    l=7u   $ 1/3.2 of M3
-XMK2 alive   right   vdd     vdd sg13_lv_pmos w=1u    l=7u   $ as MK1
+XMK1 alive   left    vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ 1/3.2 of M3
+XMK2 alive   right   vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ as MK1
 XMK3 alive   vss     vss     vss sg13_lv_nmos w=4u    l=4u   $ off-current of 0.8x the tail, sizing tables section 6
 
 * ok is NOR of dead and startup, okb holds out low
