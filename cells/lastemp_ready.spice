@@ -94,15 +94,16 @@ xnen3  ramp_drive  enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 * Ramp
 * ------------------------------------------------------------------------------
 
-* 1.9 MOhm and 2.2 pF
-* With 1.8 pF the delay was 4.7 us tt, 5.2 us slow and 4.0 us fast, so the
-* capacitor was raised by a fifth to centre it in 4 to 8 us.
+* 1.9 MOhm and 2.0 pF
+* The delay is 4.7 us tt, 5.2 us slow and 4.0 us fast with 1.8 pF and
+* 5.7, 6.2 and 4.7 us with 2.2 pF. 2.0 pF keeps fast above 4 us and leaves
+* the slow corner room in the 20 us start-up.
 xrc1  ramp_drive  rc1     vss  rhigh  w=0.5u  l=200u
 xrc2  rc1         rc2     vss  rhigh  w=0.5u  l=200u
 xrc3  rc2         charge  vss  rhigh  w=0.5u  l=200u
-xcap  charge  vss  cap_cmim  w=38u    l=38u
+xcap  charge  vss  cap_cmim  w=36.2u  l=36.2u
 
-xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ clears 2.2 pF in a few ns, least off-current, sizing tables section 6
+xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ clears 2.0 pF in a few ns, least off-current, sizing tables section 6
 
 * ------------------------------------------------------------------------------
 * Detector
