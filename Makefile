@@ -37,8 +37,12 @@ core: setup
 # Drawn core
 # ------------------------------------------------------------------------------
 
+# LVS reads the core schematic without its estimated wire loads, which are
+# plain capacitors that it refuses as ideal elements.
 layout: setup
 	$(PYTHON) layout/lastemp_core.py --out build/gds/lastemp_core.gds
+	mkdir -p build/lvs
+	sed '/^cw_/d' cells/lastemp_core.spice > build/lvs/lastemp_core.spice
 
 layout-png: layout
 	$(PYTHON) layout/plot.py --gds build/gds/lastemp_core.gds --out doc/layout.png

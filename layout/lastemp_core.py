@@ -14,31 +14,42 @@ import gdstk
 # ------------------------------------------------------------------------------
 # Bias devices
 # ------------------------------------------------------------------------------
-# Bodies are vss for nmos and vdd for pmos. Row "mirror" draws a pmos as
-# rotated units of MIRROR_UNIT width, interdigitated with the other mirror
-# devices; "bias_n" and "bias_p" draw one finger. A cmim lists its top plate
-# as drain and its bottom plate as gate, and an rhigh lists its two ends the
-# same way.
+# Bodies are vss for nmos and vdd for pmos. Rows "mirror" and "cascode" draw
+# a pmos as rotated units of MIRROR_UNIT width, interdigitated with the other
+# devices of the row. Rows "bias_n" and "bias_p" draw fingers of at most
+# FINGER_MAX width. A cmim lists its top plate as drain and its bottom plate
+# as gate, and an rhigh lists its two ends the same way.
 
-MIRROR_UNIT = 1.25
+MIRROR_UNIT = 5.0
+FINGER_MAX  = 10.0
 
 BIAS = [
-    # name   type    w     l     drain    gate     source  row
-    ("xm3",  "pmos", 5.0,  20.0, "pg",    "pg",    "vdd",  "mirror"),
-    ("xm4",  "pmos", 5.0,  20.0, "dr1",   "pg",    "vdd",  "mirror"),
-    ("xm5",  "pmos", 5.0,  20.0, "s132",  "pg",    "vdd",  "mirror"),
-    ("xm6",  "pmos", 5.0,  20.0, "vcas",  "pg",    "vdd",  "mirror"),
-    ("xm7",  "pmos", 1.25, 20.0, "nbias", "pg",    "vdd",  "mirror"),
-    ("xpu",  "pmos", 0.15, 40.0, "sense", "vss",   "vdd",  "bias_p"),
-    ("xc1",  "nmos", 5.0,  10.0, "dr1",   "vcas",  "c1",   "bias_n"),
-    ("xc2",  "nmos", 10.0, 10.0, "pg",    "vcas",  "c2",   "bias_n"),
-    ("xsf",  "nmos", 0.15, 4.0,  "vdd",   "dr1",   "ng",   "bias_n"),
-    ("xsk",  "nmos", 0.5,  20.0, "ng",    "vcas",  "vss",  "bias_n"),
-    ("xcb",  "nmos", 0.5,  10.0, "vcas",  "vcas",  "src",  "bias_n"),
-    ("xnb",  "nmos", 6.0,  6.0,  "nbias", "nbias", "vss",  "bias_n"),
-    ("xsn",  "nmos", 1.0,  1.0,  "sense", "vcas",  "vss",  "bias_n"),
-    ("xinj", "nmos", 1.0,  0.13, "pg",    "sense", "ng",   "bias_n"),
-    ("xcf",  "cmim", 14.0, 14.0, "dr1",   "ng",    None,   "bias_n"),
+    # name   type     w      l      drain    gate     source  row
+    ("xm3",  "pmos",  40.0,  20.0,  "d3",    "pg",    "vdd",  "mirror"),
+    ("xm4",  "pmos",  40.0,  20.0,  "d4",    "pg",    "vdd",  "mirror"),
+    ("xm5",  "pmos",  40.0,  20.0,  "d5",    "pg",    "vdd",  "mirror"),
+    ("xm6",  "pmos",  5.0,   20.0,  "d6",    "pg",    "vdd",  "mirror"),
+    ("xm6b", "pmos",  5.0,   20.0,  "d6b",   "pg",    "vdd",  "mirror"),
+    ("xm7",  "pmos",  10.0,  20.0,  "d7",    "pg",    "vdd",  "mirror"),
+    ("xp3",  "pmos",  40.0,  10.0,  "pg",    "pcas",  "d3",   "cascode"),
+    ("xp4",  "pmos",  40.0,  10.0,  "dr1",   "pcas",  "d4",   "cascode"),
+    ("xp5",  "pmos",  40.0,  10.0,  "s134",  "pcas",  "d5",   "cascode"),
+    ("xp6",  "pmos",  5.0,   10.0,  "vcas",  "pcas",  "d6",   "cascode"),
+    ("xp6b", "pmos",  5.0,   10.0,  "vcas1", "pcas",  "d6b",  "cascode"),
+    ("xp7",  "pmos",  10.0,  10.0,  "nbias", "pcas",  "d7",   "cascode"),
+    ("xpu1", "pmos",  0.15,  100.0, "pu",    "vss",   "vdd",  "bias_p"),
+    ("xpu2", "pmos",  0.15,  100.0, "sense", "vss",   "pu",   "bias_p"),
+    ("xc1",  "nmos",  20.0,  2.0,   "dr1",   "vcas1", "c1",   "bias_n"),
+    ("xc2",  "nmos",  20.0,  2.0,   "pcas",  "vcas",  "c2",   "bias_n"),
+    ("xa1",  "nmos",  1.0,   40.0,  "vcas1", "c1",    "src",  "bias_n"),
+    ("xa",   "nmos",  1.0,   40.0,  "vcas",  "c2",    "src",  "bias_n"),
+    ("xsf",  "nmos",  0.15,  20.0,  "vdd",   "dr1",   "ng",   "bias_n"),
+    ("xsk",  "nmos",  6.0,   12.0,  "ng",    "nbias", "vss",  "bias_n"),
+    ("xnb",  "nmos",  6.0,   6.0,   "nbias", "nbias", "vss",  "bias_n"),
+    ("xsn",  "nmos",  1.0,   1.0,   "sense", "vcas1", "vss",  "bias_n"),
+    ("xinj", "nmos",  1.0,   0.13,  "pcas",  "sense", "ng",   "bias_n"),
+    ("xcf",  "cmim",  14.0,  14.0,  "dr1",   "ng",    None,   "bias_n"),
+    ("xrsb", "rhigh", 0.5,   64.0,  "pg",    "pcas",  None,   "bias_n"),
 ]
 
 # ------------------------------------------------------------------------------
@@ -48,16 +59,18 @@ BIAS = [
 PORTS = ["vdd", "vss", "tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3",
          "tap_cold", "tap_hot", "nbias"]
 
-PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 6.0, 4
+PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 6.0, 6
 SWITCH_W, SWITCH_L           = 0.3, 0.13
+PULLDOWN_W, PULLDOWN_L       = 1.0, 12.0
+CASCODE_SHIFT                = 1.25
 BUFFER_WN, BUFFER_WP         = 0.3, 0.6
 RES_W, RES_L                 = 2.0, 11.0
-STRING_UNITS                 = 132
-R1_UNITS, RS_UNITS           = 13, 6
+STRING_UNITS                 = 134
+R1_UNITS, RS_UNITS           = 13, 3
 RES_DUMMIES                  = 2
 
-HOT_TAPS  = [f"s{102 - k:03d}" for k in range(16)]
-COLD_TAPS = [f"s{117 + k:03d}" for k in range(16)]
+HOT_TAPS  = [f"s{104 - k:03d}" for k in range(16)]
+COLD_TAPS = [f"s{119 + k:03d}" for k in range(16)]
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -199,7 +212,7 @@ def mos(kit, name, kind, w, l, drain, gate, source):
 
 
 def pair_unit(kit, name, drain, gate, source):
-    """48u x 6u in four fingers. Sources strap below, drains above, and the
+    """48u x 6u in six fingers. Sources strap below, drains above, and the
     gates join in a poly strap under the source strap."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(kit.cell("nmos", w=f"{PAIR_W}u", l=f"{PAIR_L}u", ng=str(PAIR_FINGERS))))
@@ -272,6 +285,17 @@ def resistor(kit, name, upper, lower, w=RES_W, l=RES_L):
     return part
 
 
+def long_resistor(kit, name, first, second, w, l):
+    """An rhigh laid along the row, so that a long body adds no height.
+    Ends at the left and right, both pins on the top edge of the heads."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(kit.cell("rhigh", w=f"{w}u", l=f"{l}u"), origin=(0, w), rotation=-1.5707963267948966))
+    y = w / 2
+    square(cell, METAL1, -0.28, y, PAD)
+    square(cell, METAL1, l + 0.28, y, PAD)
+    return Part(name, cell, [Pin(first, -0.28, y), Pin(second, l + 0.28, y)])
+
+
 def capacitor(kit, name, top_plate, bottom_plate, w, l):
     """cmim with a Metal2-to-Metal5 stack below it and a Metal2-to-TopMetal1
     stack above it."""
@@ -331,8 +355,8 @@ class Row:
 
 def resistor_rows(kit):
     """The string, R1 and the source resistor in two rows of rhigh units. The
-    19 units of R1 and the source resistor are spread evenly through the 132
-    of the string, and each row has two dummies at each end."""
+    units of R1 and the source resistor are spread evenly through those of
+    the string, and each row has dummies at both ends."""
     total = STRING_UNITS + R1_UNITS + RS_UNITS
     chain = R1_UNITS + RS_UNITS
     chain_slots = {round((j + 0.5) * total / chain) for j in range(chain)}
@@ -417,11 +441,12 @@ def interdigitate(units):
     return half + middle + half[::-1]
 
 
-def mirror_row(kit):
-    row = Row("mirror", gap=1.2, well=True)
-    devices = [entry for entry in BIAS if entry[7] == "mirror"]
+def mirror_row(kit, where, facing=1, shift=0.0):
+    row = Row(where, facing=facing, gap=1.2, well=True)
+    row.x = shift
+    devices = [entry for entry in BIAS if entry[7] == where]
     lengths = {entry[3] for entry in devices}
-    assert len(lengths) == 1, "mirror units must share one length"
+    assert len(lengths) == 1, f"{where} units must share one length"
     length = lengths.pop()
     units = []
     for name, _, w, *_ in devices:
@@ -430,67 +455,78 @@ def mirror_row(kit):
         units.append((name, round(count)))
     nets = {entry[0]: entry[4:7] for entry in devices}
 
-    # mirror units, ntaps at mid-height every four units
+    # units, ntaps at mid-height every second unit
     serial = defaultdict(int)
     order = ["dummy"] + interdigitate(units) + ["dummy"]
     for position, name in enumerate(order):
-        if position % 4 == 0:
-            row.add(tap(kit, f"mirror_ntap{position}", "ntap1", "vdd", dy=length / 2))
+        if position % 2 == 0:
+            row.add(tap(kit, f"{where}_ntap{position}", "ntap1", "vdd", dy=length / 2))
         serial[name] += 1
         drain, gate, source = nets.get(name, ("vdd", "vdd", "vdd"))
-        label = f"mirror_dummy{serial[name]}" if name == "dummy" else f"{name}_u{serial[name]}"
+        label = f"{where}_dummy{serial[name]}" if name == "dummy" else f"{name}_u{serial[name]}"
         row.add(mirror_unit(kit, label, drain, gate, source, length))
-    row.add(tap(kit, "mirror_ntap_end", "ntap1", "vdd", dy=length / 2))
-
-    # single-finger pmos
-    # A long device gets ntaps above it every 16 um to hold the 20 um
-    # latch-up distance (LU.a) along its whole length.
-    for name, kind, w, l, drain, gate, source, where in BIAS:
-        if where != "bias_p":
-            continue
-        part = row.add(mos(kit, name, kind, w, l, drain, gate, source))
-        gate_x = part.origin + part.pins[2].x
-        for k in range(int(part.width // 16) + 1):
-            x = part.origin + 4.0 + 16.0 * k
-            if abs(x + 0.5 - gate_x) < 1.5:
-                x += 3.0
-            row.add(tap(kit, f"{name}_ntap{k}", "ntap1", "vdd", dy=2.5), x=x)
-        row.add(tap(kit, f"{name}_ntap_end", "ntap1", "vdd"))
+    row.add(tap(kit, f"{where}_ntap_end", "ntap1", "vdd", dy=length / 2))
     return row
 
 
-def bias_rows(kit, width):
-    """Single-finger nmos, capacitors and resistors of the bias table, in as
-    many rows of at most width as they need."""
-    rows = [Row("bias0", gap=1.0)]
-    rows[0].add(tap(kit, "bias_ptap", "ptap1", "vss"))
-    for name, kind, w, l, drain, gate, source, where in BIAS:
-        if where != "bias_n":
+def fingers(name, w):
+    count = -int(-w // FINGER_MAX)
+    if count == 1:
+        return [(name, w)]
+    return [(f"{name}_f{k + 1}", w / count) for k in range(count)]
+
+
+def bias_rows(kit, width, where):
+    """Single-finger devices, capacitors and resistors of the bias table, in
+    as many rows of at most width as they need. A pmos row is one well with
+    an ntap after each device."""
+    pmos = where == "bias_p"
+    kind_of_tap, net = ("ntap1", "vdd") if pmos else ("ptap1", "vss")
+    rows = []
+
+    def new_row(label):
+        rows.append(Row(f"{where}{len(rows)}", gap=1.0, well=pmos))
+        rows[-1].add(tap(kit, label, kind_of_tap, net))
+
+    new_row(f"{where}_tap")
+    for name, kind, w, l, drain, gate, source, row_name in BIAS:
+        if row_name != where:
             continue
         if kind == "cmim":
-            part = capacitor(kit, name, drain, gate, w, l)
+            parts = [capacitor(kit, name, drain, gate, w, l)]
         elif kind == "rhigh":
-            part = resistor(kit, name, drain, gate, w, l)
+            parts = [long_resistor(kit, name, drain, gate, w, l)]
         else:
-            part = mos(kit, name, kind, w, l, drain, gate, source)
-        if rows[-1].x + part.width + 3.0 > width:
-            rows.append(Row(f"bias{len(rows)}", gap=1.0))
-            rows[-1].add(tap(kit, f"{name}_ptap_left", "ptap1", "vss"))
-        rows[-1].add(part)
-        rows[-1].add(tap(kit, f"{name}_ptap", "ptap1", "vss"))
+            parts = [mos(kit, label, kind, finger, l, drain, gate, source) for label, finger in fingers(name, w)]
+        for part in parts:
+            if rows[-1].x + part.width + 3.0 > width:
+                new_row(f"{part.name}_tap_left")
+            rows[-1].add(part)
+            if pmos:
+                # A long pmos gets ntaps above it every 16 um to hold the 20 um
+                # latch-up distance (LU.a) along its whole length.
+                pin_xs = [part.origin + pin.x for pin in part.pins]
+                for k in range(int(part.width // 16) + 1):
+                    x = part.origin + 4.0 + 16.0 * k
+                    if any(abs(x + 0.5 - pin_x) < 1.5 for pin_x in pin_xs):
+                        x += 3.0 if x + 4.0 < part.origin + part.width else -3.0
+                    rows[-1].add(tap(kit, f"{part.name}_ntap{k}", "ntap1", "vdd", dy=2.5), x=x)
+            rows[-1].add(tap(kit, f"{part.name}_tap", kind_of_tap, net))
     return rows
 
 
 def decoder(prefix, pins, taps, output):
-    """Slots of (nmos, pmos) for four bit buffers and a sixteen-way tree of
-    transmission gates, bit 0 at the leaves."""
+    """Slots of (nmos, pmos) for four bit buffers, each with its pin's
+    pull-down, and a sixteen-way tree of transmission gates, bit 0 at the
+    leaves. A pull-down slot has no pmos."""
     slots = []
     for bit, pin in enumerate(pins):
         b, bn = f"{prefix}b{bit}", f"{prefix}b{bit}n"
-        slots.append((("nmos", f"{prefix}buf{bit}_n1", BUFFER_WN, bn, pin, "vss"),
-                      ("pmos", f"{prefix}buf{bit}_p1", BUFFER_WP, bn, pin, "vdd")))
-        slots.append((("nmos", f"{prefix}buf{bit}_n2", BUFFER_WN, b, bn, "vss"),
-                      ("pmos", f"{prefix}buf{bit}_p2", BUFFER_WP, b, bn, "vdd")))
+        slots.append((("nmos", f"{prefix}pd{bit}", PULLDOWN_W, PULLDOWN_L, pin, "nbias", "vss"), None))
+        slots.append((("nmos", f"{prefix}buf{bit}_n1", BUFFER_WN, SWITCH_L, bn, pin, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p1", BUFFER_WP, SWITCH_L, bn, pin, "vdd")))
+        slots.append((("nmos", f"{prefix}buf{bit}_n2", BUFFER_WN, SWITCH_L, b, bn, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p2", BUFFER_WP, SWITCH_L, b, bn, "vdd")))
 
     level_nets = list(taps)
     for level in range(4):
@@ -500,10 +536,10 @@ def decoder(prefix, pins, taps, output):
             name = f"{prefix}mux{level}_{k // 2}"
             in0, in1 = level_nets[k], level_nets[k + 1]
             out = output if level == 3 else f"{prefix}m{level}_{k // 2}"
-            slots.append((("nmos", f"{name}_n0", SWITCH_W, in0, seln, out),
-                          ("pmos", f"{name}_p0", SWITCH_W, in0, sel, out)))
-            slots.append((("nmos", f"{name}_n1", SWITCH_W, in1, sel, out),
-                          ("pmos", f"{name}_p1", SWITCH_W, in1, seln, out)))
+            slots.append((("nmos", f"{name}_n0", SWITCH_W, SWITCH_L, in0, seln, out),
+                          ("pmos", f"{name}_p0", SWITCH_W, SWITCH_L, in0, sel, out)))
+            slots.append((("nmos", f"{name}_n1", SWITCH_W, SWITCH_L, in1, sel, out),
+                          ("pmos", f"{name}_p1", SWITCH_W, SWITCH_L, in1, seln, out)))
             merged.append(out)
         level_nets = merged
     return slots
@@ -517,14 +553,19 @@ def decoder_rows(kit, prefix, pins, taps, output, nmos_below, ntaps=True):
     slot_pitch, p_shift, tap_pitch = 3.5, 1.72, 2.4
     x = 0.0
     for index, slot in enumerate(decoder(prefix, pins, taps, output)):
-        if index % 6 == 0:
+        if index % 6 == 0 or slot[1] is None:
             nrow.add(tap(kit, f"{prefix}ptap{index}", "ptap1", "vss"), x=x)
             if ntaps:
                 prow.add(tap(kit, f"{prefix}ntap{index}", "ntap1", "vdd"), x=x + 0.9)
             x += tap_pitch
-        for row, shift, (kind, name, w, drain, gate, source) in zip((nrow, prow), (0.0, p_shift), slot):
-            row.add(mos(kit, name, kind, w, SWITCH_L, drain, gate, source), x=x + shift)
-        x += slot_pitch
+        end = x + slot_pitch
+        for row, shift, device in zip((nrow, prow), (0.0, p_shift), slot):
+            if device is None:
+                continue
+            kind, name, w, l, drain, gate, source = device
+            part = row.add(mos(kit, name, kind, w, l, drain, gate, source), x=x + shift)
+            end = max(end, part.origin + part.bounds[2] + slot_pitch - 2.0)
+        x = end
     nrow.add(tap(kit, f"{prefix}ptap_end", "ptap1", "vss"), x=x)
     if ntaps:
         prow.add(tap(kit, f"{prefix}ntap_end", "ntap1", "vdd"), x=x + 0.9)
@@ -606,8 +647,12 @@ def build(kit, top):
     # stack, bottom up
     resistors = resistor_rows(kit)
     width = max(row.right() for row in resistors)
-    rows = resistors + pair_rows(kit) + bias_rows(kit, width) + [mirror_row(kit)]
+    rows = (resistors + pair_rows(kit) + bias_rows(kit, width, "bias_n") + bias_rows(kit, width, "bias_p")
+            + [mirror_row(kit, "mirror")])
     stack = [(row, Channel(row.name)) for row in rows]
+    # The cascodes face down into the mirror channel, which carries d3 to d7.
+    # Their units sit right of the mirror units, so that no two stubs meet.
+    stack.append((mirror_row(kit, "cascode", facing=-1, shift=CASCODE_SHIFT), None))
     cold, hot = Channel("cold"), Channel("hot")
     stack += [(cold_n, cold), (cold_p, None), (hot_p, hot), (hot_n, None)]
     channel_of = {}
