@@ -25,10 +25,12 @@ def test_interdigitate_known_order():
 
 
 def test_interdigitate_keeps_counts_and_symmetry():
-    units = [("xm3", 4), ("xm4", 4), ("xm5", 4), ("xm6", 4), ("xm7", 1)]
+    units = [("xm3", 8), ("xm4", 8), ("xm5", 8), ("xm6", 1), ("xm6b", 1), ("xm7", 2)]
     order = core.interdigitate(units)
     assert Counter(order) == dict(units)
-    assert order == order[::-1]
+    outer = (len(order) - 2) // 2
+    assert order[:outer] == order[::-1][:outer]
+    assert order[outer:outer + 2] == ["xm6", "xm6b"]
 
 
 def test_interdigitate_unequal_counts():
@@ -75,35 +77,82 @@ def test_stubs_too_close_fail():
 # Trim decoder wiring
 # ------------------------------------------------------------------------------
 
+COLD_PINS = ["tc0", "tc1", "tc2", "tc3"]
+HOT_PINS  = ["th0", "th1", "th2", "th3"]
 
-def selected(slots, code, output):
+
+def devices(slots):
+    return [device for pair in slots for device in pair if device is not None]
+
+
+def selected(slots, prefix, code, output):
     """The input that the code connects to output, following nmos switches."""
-    gates = {f"cb{bit}": (code >> bit) & 1 for bit in range(4)}
-    gates.update({f"cb{bit}n": 1 - ((code >> bit) & 1) for bit in range(4)})
-    switches = [device for pair in slots for device in pair
-                if device[0] == "nmos" and "mux" in device[1]]
+    gates = {f"{prefix}b{bit}": (code >> bit) & 1 for bit in range(4)}
+    gates.update({f"{prefix}b{bit}n": 1 - ((code >> bit) & 1) for bit in range(4)})
+    switches = [device for device in devices(slots) if device[0] == "nmos" and "mux" in device[1]]
     net = output
     for _ in range(4):
-        (drain,) = [d for _, _, _, d, gate, source in switches if source == net and gates[gate]]
+        (drain,) = [d for _, _, _, _, d, gate, source in switches if source == net and gates[gate]]
         net = drain
     return net
 
 
 @pytest.mark.parametrize("code", range(16))
 def test_cold_code_selects_its_tap(code):
-    slots = core.decoder("c", ["tc0", "tc1", "tc2", "tc3"], core.COLD_TAPS, "tap_cold")
-    assert selected(slots, code, "tap_cold") == f"s{117 + code:03d}"
+    slots = core.decoder("c", COLD_PINS, core.COLD_TAPS, "tap_cold")
+    assert selected(slots, "c", code, "tap_cold") == f"s{119 + code:03d}"
+
+
+@pytest.mark.parametrize("code", range(16))
+def test_hot_code_selects_its_tap(code):
+    slots = core.decoder("h", HOT_PINS, core.HOT_TAPS, "tap_hot")
+    assert selected(slots, "h", code, "tap_hot") == f"s{104 - code:03d}"
+
+
+def test_mid_scale_taps():
+    cold = core.decoder("c", COLD_PINS, core.COLD_TAPS, "tap_cold")
+    hot = core.decoder("h", HOT_PINS, core.HOT_TAPS, "tap_hot")
+    assert selected(cold, "c", 8, "tap_cold") == "s127"
+    assert selected(hot, "h", 8, "tap_hot") == "s096"
 
 
 def test_decoder_device_count():
-    slots = core.decoder("h", ["th0", "th1", "th2", "th3"], core.HOT_TAPS, "tap_hot")
-    assert len(slots) == 4 * 2 + 15 * 2
+    slots = core.decoder("h", HOT_PINS, core.HOT_TAPS, "tap_hot")
+    assert len(slots) == 4 * 3 + 15 * 2
+    assert len(devices(slots)) == 4 * 5 + 15 * 4
 
 
-def test_hot_code_zero_is_the_top_tap():
-    slots = core.decoder("c", ["tc0", "tc1", "tc2", "tc3"], core.HOT_TAPS, "tap_hot")
-    assert selected(slots, 0, "tap_hot") == "s102"
-    assert selected(slots, 15, "tap_hot") == "s087"
+def test_bit_buffers_invert_twice():
+    found = devices(core.decoder("c", COLD_PINS, core.COLD_TAPS, "tap_cold"))
+    inverters = {(kind, drain): (gate, source) for kind, name, _, _, drain, gate, source in found if "buf" in name}
+    for bit, pin in enumerate(COLD_PINS):
+        assert inverters[("nmos", f"cb{bit}n")] == (pin, "vss")
+        assert inverters[("pmos", f"cb{bit}n")] == (pin, "vdd")
+        assert inverters[("nmos", f"cb{bit}")] == (f"cb{bit}n", "vss")
+        assert inverters[("pmos", f"cb{bit}")] == (f"cb{bit}n", "vdd")
+
+
+def test_every_pin_has_one_pull_down():
+    found = devices(core.decoder("h", HOT_PINS, core.HOT_TAPS, "tap_hot"))
+    pulls = [device for device in found if device[5] == "nbias"]
+    assert sorted(device[4] for device in pulls) == HOT_PINS
+    assert all(device[0] == "nmos" and device[6] == "vss" for device in pulls)
+    assert all((device[2], device[3]) == (1.0, 12.0) for device in pulls)
+
+
+# ------------------------------------------------------------------------------
+# Bias fingers
+# ------------------------------------------------------------------------------
+
+
+def test_wide_device_splits_into_equal_fingers():
+    assert core.fingers("xc1", 20.0) == [("xc1_f1", 10.0), ("xc1_f2", 10.0)]
+    assert [w for _, w in core.fingers("x", 25.0)] == pytest.approx([25.0 / 3] * 3)
+
+
+def test_narrow_device_keeps_its_name():
+    assert core.fingers("xsk", 6.0) == [("xsk", 6.0)]
+    assert core.fingers("xsk", 10.0) == [("xsk", 10.0)]
 
 
 # ------------------------------------------------------------------------------
@@ -120,19 +169,34 @@ def resistor_rows(tmp_path_factory):
 
 def test_resistor_units_and_dummies(resistor_rows):
     ends = [tuple(sorted(part.ends.values())) for row in resistor_rows for part in row.parts]
-    assert len(ends) == 151 + 2 * 2 * core.RES_DUMMIES
+    assert len(ends) == 150 + 2 * 2 * core.RES_DUMMIES
     assert ends.count(("vss", "vss")) == 2 * 2 * core.RES_DUMMIES
     string = [pair for pair in ends if any(re.fullmatch(r"s\d{3}", net) for net in pair)]
-    assert len(string) == 132
-    assert ("s131", "s132") in string and ("s001", "vss") in ends
+    assert len(string) == 134
+    assert ("s133", "s134") in string and ("s001", "vss") in ends
+    assert ("s134", "s135") not in string
+
+
+def chain_units(resistor_rows):
+    units = [part for row in resistor_rows for part in row.parts if set(part.ends.values()) != {"vss"}]
+    return [index for index, part in enumerate(units)
+            if any(net.startswith(("r1", "rs")) or net == "src" for net in part.ends.values())], units
+
+
+def test_r1_and_source_resistor_units(resistor_rows):
+    slots, units = chain_units(resistor_rows)
+    ends = [set(units[index].ends.values()) for index in slots]
+    assert len(slots) == 16
+    assert sum("rs_1" in pair or "rs_2" in pair or pair == {"rs_2", "vss"} for pair in ends) == 3
+    assert {"src", "rs_1"} in ends and {"rs_2", "vss"} in ends and {"r1top", "r1_01"} in ends
 
 
 def test_r1_spread_through_the_string(resistor_rows):
-    slots = [index for index, part in enumerate(p for row in resistor_rows for p in row.parts)
-             if any(net.startswith(("r1", "rs")) or net == "src" for net in part.ends.values())]
+    slots, units = chain_units(resistor_rows)
     gaps = [b - a for a, b in zip(slots, slots[1:])]
-    assert len(slots) == 19
-    assert max(gaps) <= 12 and min(gaps) >= 6
+    assert len(units) == 150
+    assert set(gaps) == {9, 10}
+    assert slots[0] <= 5 and slots[-1] >= 144
 
 
 # ------------------------------------------------------------------------------
