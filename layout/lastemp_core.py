@@ -50,6 +50,9 @@ BIAS = [
     ("xinj", "nmos",  1.0,   0.13,  "pcas",  "sense", "ng",   "bias_n"),
     ("xcf",  "cmim",  14.0,  14.0,  "dr1",   "ng",    None,   "bias_n"),
     ("xrsb", "rhigh", 0.5,   64.0,  "pg",    "pcas",  None,   "bias_n"),
+] + [
+    (f"xb{side}{bit}_pd", "nmos", 1.0, 12.0, f"t{side}{bit}", "nbias", "vss", "bias_n")
+    for side in "ch" for bit in range(4)
 ]
 
 # ------------------------------------------------------------------------------
@@ -61,8 +64,7 @@ PORTS = ["vdd", "vss", "tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3",
 
 PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 6.0, 6
 SWITCH_W, SWITCH_L           = 0.3, 0.13
-PULLDOWN_W, PULLDOWN_L       = 1.0, 12.0
-CASCODE_SHIFT                = 1.25
+CASCODE_SHIFT                = 3.0
 BUFFER_WN, BUFFER_WP         = 0.3, 0.6
 RES_W, RES_L                 = 2.0, 11.0
 STRING_UNITS                 = 134
@@ -442,7 +444,7 @@ def interdigitate(units):
 
 
 def mirror_row(kit, where, facing=1, shift=0.0):
-    row = Row(where, facing=facing, gap=1.2, well=True)
+    row = Row(where, facing=facing, gap=0.8, well=True)
     row.x = shift
     devices = [entry for entry in BIAS if entry[7] == where]
     lengths = {entry[3] for entry in devices}
@@ -455,11 +457,11 @@ def mirror_row(kit, where, facing=1, shift=0.0):
         units.append((name, round(count)))
     nets = {entry[0]: entry[4:7] for entry in devices}
 
-    # units, ntaps at mid-height every second unit
+    # units, ntaps at mid-height every four units
     serial = defaultdict(int)
     order = ["dummy"] + interdigitate(units) + ["dummy"]
     for position, name in enumerate(order):
-        if position % 2 == 0:
+        if position % 4 == 0:
             row.add(tap(kit, f"{where}_ntap{position}", "ntap1", "vdd", dy=length / 2))
         serial[name] += 1
         drain, gate, source = nets.get(name, ("vdd", "vdd", "vdd"))
@@ -516,17 +518,15 @@ def bias_rows(kit, width, where):
 
 
 def decoder(prefix, pins, taps, output):
-    """Slots of (nmos, pmos) for four bit buffers, each with its pin's
-    pull-down, and a sixteen-way tree of transmission gates, bit 0 at the
-    leaves. A pull-down slot has no pmos."""
+    """Slots of (nmos, pmos) for four bit buffers and a sixteen-way tree of
+    transmission gates, bit 0 at the leaves."""
     slots = []
     for bit, pin in enumerate(pins):
         b, bn = f"{prefix}b{bit}", f"{prefix}b{bit}n"
-        slots.append((("nmos", f"{prefix}pd{bit}", PULLDOWN_W, PULLDOWN_L, pin, "nbias", "vss"), None))
-        slots.append((("nmos", f"{prefix}buf{bit}_n1", BUFFER_WN, SWITCH_L, bn, pin, "vss"),
-                      ("pmos", f"{prefix}buf{bit}_p1", BUFFER_WP, SWITCH_L, bn, pin, "vdd")))
-        slots.append((("nmos", f"{prefix}buf{bit}_n2", BUFFER_WN, SWITCH_L, b, bn, "vss"),
-                      ("pmos", f"{prefix}buf{bit}_p2", BUFFER_WP, SWITCH_L, b, bn, "vdd")))
+        slots.append((("nmos", f"{prefix}buf{bit}_n1", BUFFER_WN, bn, pin, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p1", BUFFER_WP, bn, pin, "vdd")))
+        slots.append((("nmos", f"{prefix}buf{bit}_n2", BUFFER_WN, b, bn, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p2", BUFFER_WP, b, bn, "vdd")))
 
     level_nets = list(taps)
     for level in range(4):
@@ -536,10 +536,10 @@ def decoder(prefix, pins, taps, output):
             name = f"{prefix}mux{level}_{k // 2}"
             in0, in1 = level_nets[k], level_nets[k + 1]
             out = output if level == 3 else f"{prefix}m{level}_{k // 2}"
-            slots.append((("nmos", f"{name}_n0", SWITCH_W, SWITCH_L, in0, seln, out),
-                          ("pmos", f"{name}_p0", SWITCH_W, SWITCH_L, in0, sel, out)))
-            slots.append((("nmos", f"{name}_n1", SWITCH_W, SWITCH_L, in1, sel, out),
-                          ("pmos", f"{name}_p1", SWITCH_W, SWITCH_L, in1, seln, out)))
+            slots.append((("nmos", f"{name}_n0", SWITCH_W, in0, seln, out),
+                          ("pmos", f"{name}_p0", SWITCH_W, in0, sel, out)))
+            slots.append((("nmos", f"{name}_n1", SWITCH_W, in1, sel, out),
+                          ("pmos", f"{name}_p1", SWITCH_W, in1, seln, out)))
             merged.append(out)
         level_nets = merged
     return slots
@@ -553,19 +553,14 @@ def decoder_rows(kit, prefix, pins, taps, output, nmos_below, ntaps=True):
     slot_pitch, p_shift, tap_pitch = 3.5, 1.72, 2.4
     x = 0.0
     for index, slot in enumerate(decoder(prefix, pins, taps, output)):
-        if index % 6 == 0 or slot[1] is None:
+        if index % 6 == 0:
             nrow.add(tap(kit, f"{prefix}ptap{index}", "ptap1", "vss"), x=x)
             if ntaps:
                 prow.add(tap(kit, f"{prefix}ntap{index}", "ntap1", "vdd"), x=x + 0.9)
             x += tap_pitch
-        end = x + slot_pitch
-        for row, shift, device in zip((nrow, prow), (0.0, p_shift), slot):
-            if device is None:
-                continue
-            kind, name, w, l, drain, gate, source = device
-            part = row.add(mos(kit, name, kind, w, l, drain, gate, source), x=x + shift)
-            end = max(end, part.origin + part.bounds[2] + slot_pitch - 2.0)
-        x = end
+        for row, shift, (kind, name, w, drain, gate, source) in zip((nrow, prow), (0.0, p_shift), slot):
+            row.add(mos(kit, name, kind, w, SWITCH_L, drain, gate, source), x=x + shift)
+        x += slot_pitch
     nrow.add(tap(kit, f"{prefix}ptap_end", "ptap1", "vss"), x=x)
     if ntaps:
         prow.add(tap(kit, f"{prefix}ntap_end", "ntap1", "vdd"), x=x + 0.9)

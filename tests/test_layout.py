@@ -82,7 +82,7 @@ HOT_PINS  = ["th0", "th1", "th2", "th3"]
 
 
 def devices(slots):
-    return [device for pair in slots for device in pair if device is not None]
+    return [device for pair in slots for device in pair]
 
 
 def selected(slots, prefix, code, output):
@@ -92,7 +92,7 @@ def selected(slots, prefix, code, output):
     switches = [device for device in devices(slots) if device[0] == "nmos" and "mux" in device[1]]
     net = output
     for _ in range(4):
-        (drain,) = [d for _, _, _, _, d, gate, source in switches if source == net and gates[gate]]
+        (drain,) = [d for _, _, _, d, gate, source in switches if source == net and gates[gate]]
         net = drain
     return net
 
@@ -118,13 +118,13 @@ def test_mid_scale_taps():
 
 def test_decoder_device_count():
     slots = core.decoder("h", HOT_PINS, core.HOT_TAPS, "tap_hot")
-    assert len(slots) == 4 * 3 + 15 * 2
-    assert len(devices(slots)) == 4 * 5 + 15 * 4
+    assert len(slots) == 4 * 2 + 15 * 2
+    assert len(devices(slots)) == 4 * 4 + 15 * 4
 
 
 def test_bit_buffers_invert_twice():
     found = devices(core.decoder("c", COLD_PINS, core.COLD_TAPS, "tap_cold"))
-    inverters = {(kind, drain): (gate, source) for kind, name, _, _, drain, gate, source in found if "buf" in name}
+    inverters = {(kind, drain): (gate, source) for kind, name, _, drain, gate, source in found if "buf" in name}
     for bit, pin in enumerate(COLD_PINS):
         assert inverters[("nmos", f"cb{bit}n")] == (pin, "vss")
         assert inverters[("pmos", f"cb{bit}n")] == (pin, "vdd")
@@ -132,12 +132,13 @@ def test_bit_buffers_invert_twice():
         assert inverters[("pmos", f"cb{bit}")] == (f"cb{bit}n", "vdd")
 
 
-def test_every_pin_has_one_pull_down():
-    found = devices(core.decoder("h", HOT_PINS, core.HOT_TAPS, "tap_hot"))
-    pulls = [device for device in found if device[5] == "nbias"]
-    assert sorted(device[4] for device in pulls) == HOT_PINS
-    assert all(device[0] == "nmos" and device[6] == "vss" for device in pulls)
-    assert all((device[2], device[3]) == (1.0, 12.0) for device in pulls)
+def test_every_trim_pin_has_one_pull_down():
+    pulls = [entry for entry in core.BIAS if entry[5] == "nbias" and entry[4] != "nbias"]
+    pins = sorted(entry[4] for entry in pulls if entry[4] in COLD_PINS + HOT_PINS)
+    assert pins == sorted(COLD_PINS + HOT_PINS)
+    for _, kind, w, l, drain, gate, source, row in pulls:
+        if drain in pins:
+            assert (kind, w, l, source, row) == ("nmos", 1.0, 12.0, "vss", "bias_n")
 
 
 # ------------------------------------------------------------------------------
