@@ -44,11 +44,13 @@ BIAS = [
     ("xa1",  "nmos",  1.0,   40.0,  "vcas1", "c1",    "src",  "bias_n"),
     ("xa",   "nmos",  1.0,   40.0,  "vcas",  "c2",    "src",  "bias_n"),
     ("xsf",  "nmos",  0.15,  20.0,  "vdd",   "dr1",   "ng",   "bias_n"),
-    ("xsk",  "nmos",  6.0,   12.0,  "ng",    "nbias", "vss",  "bias_n"),
+    ("xsk",  "nmos",  6.0,   6.0,   "ng",    "nbias", "vss",  "bias_n"),
     ("xnb",  "nmos",  6.0,   6.0,   "nbias", "nbias", "vss",  "bias_n"),
     ("xsn",  "nmos",  1.0,   1.0,   "sense", "vcas1", "vss",  "bias_n"),
     ("xinj", "nmos",  1.0,   0.13,  "pcas",  "sense", "ng",   "bias_n"),
     ("xcf",  "cmim",  14.0,  14.0,  "dr1",   "ng",    None,   "bias_n"),
+    ("xcv",  "cmim",  25.0,  25.0,  "vcas",  "vss",   None,   "bias_n"),
+    ("xcv1", "cmim",  25.0,  25.0,  "vcas1", "vss",   None,   "bias_n"),
     ("xrsb", "rhigh", 0.5,   64.0,  "pg",    "pcas",  None,   "bias_n"),
 ] + [
     (f"xb{side}{bit}_pd", "nmos", 1.0, 12.0, f"t{side}{bit}", "nbias", "vss", "bias_n")
@@ -490,10 +492,10 @@ def bias_rows(kit, width, where):
         rows.append(Row(f"{where}{len(rows)}", gap=1.0, well=pmos))
         rows[-1].add(tap(kit, label, kind_of_tap, net))
 
+    # capacitors first, so that the tall parts share one row
     new_row(f"{where}_tap")
-    for name, kind, w, l, drain, gate, source, row_name in BIAS:
-        if row_name != where:
-            continue
+    entries = sorted((entry for entry in BIAS if entry[7] == where), key=lambda entry: entry[1] != "cmim")
+    for name, kind, w, l, drain, gate, source, _ in entries:
         if kind == "cmim":
             parts = [capacitor(kit, name, drain, gate, w, l)]
         elif kind == "rhigh":
