@@ -33,26 +33,37 @@ by a supply monitor and a rising-edge delay.
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, in one
-`signoff run signoff/lastemp_guard.toml` (the run that `make test` makes).
-Every row that is not met yet stands in `signoff/pending` with its reason,
-and the model rows have no bench yet.
+The whole-circuit figures below come from the schematic with estimated wire
+loads, in `signoff run signoff/lastemp_guard.toml`, at the corners named. The
+drawn core's figures come from its extracted layout in
+`signoff run signoff/lastemp_core.toml`. Both runs are those that `.ci/run`
+made on a clean clone of commit 5753d0d (both verdicts `SIGNOFF OPEN`). Every
+row that is not met yet stands in `signoff/pending` with its reason, and the
+model rows have no bench yet.
 
-| Figure | Value | Limit | Run |
+| Figure | Value | Limit | Row (run) |
 |---|---|---|---|
-| Trimmed flag and comparator states correct after power-up, -40 to 125 C | 7 of 7 temperatures at tt, 21 of 21 over the corners | all | `signoff run`, function_typical and function_corners |
-| t_valid after a 1 us supply ramp | 8.1 to 16.3 us | 20 us | `signoff run`, startup, every corner at -40, 27, 125 C |
-| Supply power, settled | 6.34 uW | 16 uW | `signoff run`, power, tt |
-| Trimmed trip error, worst of cold and hot | 0.5 / 2.5 / 1.5 C | 5 C | `signoff run`, trip_trimmed, tt / slow / fast |
-| Trimmed trip error, stretch | 2.5 C worst | 3 C | `signoff run`, trip_trimmed_stretch, slow |
-| Hysteresis, smaller of the two | 4 / 3 / 3 C | 2 C | `signoff run`, hysteresis, tt / slow / fast |
-| Untrimmed trip error, mean and 3 sigma | cold +0.1 and 6.5 C, hot +1.7 and 7.1 C (27 of 30 samples) | 20 C | `signoff run`, trip_untrimmed_cold and _hot, tt |
-| Trimmed flag at -40, 27, 125 C, mismatch samples at 1.08 V | correct in 79 of 90, no value in 11 | all 90 | `signoff run`, flag_trimmed_mismatch |
-| Code law, worst deviation from one-unit steps | 0.051 % | 0.1 % | `signoff run`, code_law, slow |
-| Flag before t_valid outside the window | 0.036 V worst | 0.108 V | `signoff run`, powerup_flag_low, every corner |
+| Trimmed trip error, worst of cold and hot | 0.55 / 2.85 / 1.15 C | 5 C | `trip_trimmed`, tt / slow / fast |
+| Trimmed trip error at 1.08 and 1.32 V, trimmed at 1.2 V | 1.15 to 2.85 C | 5 C | `trip_trimmed_supply`, every corner |
+| Hysteresis, smaller of the two | 3.3 / 3.1 / 3.3 C | 2 C | `hysteresis`, tt / slow / fast |
+| Hysteresis at 1.08 and 1.32 V | 2.8 to 3.7 C | 2 C | `hysteresis_supply`, every corner |
+| Untrimmed trip error, mean plus and minus 3 sigma | cold -6.0 to +6.2 C, hot -5.4 to +7.8 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples |
+| Trimmed flag at -40, 27, 125 C, mismatch samples at 1.08 V | correct in every sample | all 90 | `flag_trimmed_mismatch`, every corner |
+| Code law, worst deviation from one-unit steps | 0.0034 to 0.023 % | 0.1 % | `code_law`, every corner |
+| Trim readings, late movement in their slot | 0.0036 to 0.012 % | 0.02 % | `trim_settled`, every corner |
+| Chosen codes, smallest distance from 0 and 15 | 4 | 1 | `trim_code_margin`, every corner, 30 samples at 1.08 V |
+| Flag valid after a 1 us supply ramp | 8.1 to 23.4 us | 20 us | `startup`, 21 points; open at slow and 74 C |
+| Supply power, settled | 6.34 uW | 16 uW | `power`, tt |
+| Trimmed flag and comparator states after power-up | correct at 7 of 7 temperatures at tt, 21 of 21 over the corners | all | `function_typical`, `function_corners` |
+| Flag before valid, outside the window | up to 1.22 V at -16 C | 0.108 V | `powerup_flag_low`; open at -16 C |
+| Hot tap, 80 C over 27 C, extracted core | 1.17875 / 1.17408 / 1.18199 | 1.17543 to 1.18251 | `hot_ratio`, tt / slow / fast; open at slow |
+| Drawn core | 51,575 um2, DRC clean, LVS match | | `lastemp_core.toml` |
 
-A trip point is read from DC temperature sweeps in 1 C steps, so it is known
-to about 1 C (see doc/failures.rst, section 4.3).
+Each trip edge is the end of a branch followed in 2 C steps and refined in
+0.1 C steps from the exact solution of its last coarse point, so it is known
+to 0.05 C. A trip run takes about 105 s of CPU. That `.ci/run` took 2619 s
+of wall time on 8 cores, over the 30 minutes aimed for; its first 12 minutes
+shared the machine with another sign-off run.
 
 ## Use
 
