@@ -21,8 +21,6 @@ HOT_LIMIT = 130         # a branch still alive here has no edge
 COLD_LIMIT = -60
 COARSE_STEP = 2.0
 FINE_STEP = 0.1
-FINE_BACK = 1.0         # the fine sweep restarts this far inside the last coarse point
-STATE_TEMPS = (-40, 27, 125)
 
 STEP_COLD = 1 / 125     # one rhigh unit at tap s125
 STEP_HOT = 1 / 94       # one rhigh unit at tap s094
@@ -209,10 +207,6 @@ def flag_held(vectors, count, branch, vdd):
     return bool(np.all(flag > 0.9 * vdd)) if FLAG[branch] else bool(np.all(flag < 0.1 * vdd))
 
 
-def branch_of(name, state):
-    return next(branch for edge, _, start, _, _, branch in BRANCHES if edge == name and start == state)
-
-
 # the comparator that leaves each branch, by direction of the sweep
 LEAVING = {("inside", 1): "v(xdut.hot_ok) > {half}", ("inside", -1): "v(xdut.cold_ok) < {half}",
            ("hot", -1): "v(xdut.hot_ok) < {half}", ("cold", 1): "v(xdut.cold_ok) > {half}"}
@@ -233,12 +227,12 @@ def coarse_runs(folder, states, vdd, settings):
         body = FALLBACK_GMIN + codes(*setting)
         if state in STATES_AT:
             body += f"option temp = {STATES_AT[state]}\nop\nwrite state_{state}.raw {PROBES}\n"
-        for name, _, start, temp, limit, _ in BRANCHES:
+        for name, _, start, temp, limit, branch in BRANCHES:
             if start != state:
                 continue
             sign = 1 if limit > temp else -1
             body += (f"option temp = {temp}\nop\n"
-                     f"stop when {leaving(branch_of(name, state), sign, vdd)}\n"
+                     f"stop when {leaving(branch, sign, vdd)}\n"
                      f"dc temp {temp} {limit} {sign * COARSE_STEP}\n"
                      "delete all\n"
                      f"write {name}_{state}_coarse.raw\n")
