@@ -42,6 +42,7 @@ JUMP_SLOTS = 4
 FLIP_TIME = 8e-6
 RETRY_STEP = 50e-9
 MOVE_TIME = 4 * SLOT    # as long as the slot after the trim's largest jump
+SETTLE_TIME = 1e-3      # leakage settling of stack nodes before a DC start
 TRIM_PINS = f".include {ROOT}/benches/trim_pins.inc"
 
 PROBES = "v(flag) v(xdut.cold_ok) v(xdut.hot_ok) v(xdut.tap_cold) v(xdut.tap_hot) v(vref)"
@@ -208,6 +209,51 @@ def slot_index(times, end):
     return index
 
 
+def settle(folder, name, vectors, index, setting, temp, vdd):
+    """Nodeset of a transient's state after a further SETTLE_TIME at rest.
+
+    Fast edges leave the stack nodes between devices that are off, and those
+    between an off device and one in weak inversion, far from their DC
+    values, some below vss, and they reach them through leakage alone over
+    tens of microseconds. Newton from such a nodeset failed at slow, 1.08 V:
+    the XOR's pull-up stack node 0.33 V from its DC value after a code step at
+    27 C, and the ready block's enable stack node 0.17 V from it after a flip
+    at 86 C, where a start from its DC value converges. A transient at rest,
+    from the state as .ic clipped to the rails, takes steps of tens of
+    microseconds once every driven node has settled, and brings those nodes to
+    their DC values in about 3 s. Its end must hold the comparator states of
+    the start.
+    """
+    stop = SETTLE_TIME
+    body = (TRAN_START + FLAT_STEP + LOOSE_STEPS + codes(*setting) + f"option temp = {temp:g}\n"
+            f"tran {stop / 100:g} {stop:g}\n"
+            f"write {name}_settle.raw\n")
+    spice.run(folder, f"settle_{name}", deck(f"settle, {name}", vdd, body,
+              start=spice.initial(vectors, index, rails=(0.0, vdd))))
+    settled = spice.read_raw(folder / f"{name}_settle.raw")
+    if abs(settled["time"][-1] - stop) > 1e-9:
+        raise measure.MeasureError(f"{name}: settling transient ended at {settled['time'][-1]:g} s")
+    for probe in ("xdut.cold_ok", "xdut.hot_ok"):
+        before, after = vectors[f"v({probe})"][index], settled[f"v({probe})"][-1]
+        if (before > vdd / 2) != (after > vdd / 2):
+            raise measure.MeasureError(f"{name}: {probe} changed state while settling")
+    return spice.nodeset(settled)
+
+
+def settled_start(run, start, folder, name, vectors, index, setting, temp, vdd):
+    """run(start) for a DC run whose start is a transient's state; where
+    ngspice fails, run(settled start) once more (settle).
+
+    A start with no fallback fails in a few seconds, so the retry costs less
+    than settling every start.
+    """
+    try:
+        return run(start)
+    except measure.MeasureError as error:
+        print(f"note: {name} runs again from its state settled at rest, after: {error}")
+        return run(settle(folder, name, vectors, index, setting, temp, vdd))
+
+
 def setting_start(folder, name, states, setting, vdd):
     """Nodeset of a code setting at 27 C and the row's supply.
 
@@ -218,7 +264,9 @@ def setting_start(folder, name, states, setting, vdd):
     and steps the hot bus to its code. A supply change in a transient leaves
     the delay capacitor and other high-impedance nodes drifting for far longer
     than the run, and Newton fails from there, so the row's supply is reached
-    by a DC continuation in vdd instead.
+    by a DC continuation in vdd instead. It starts from the state settled at
+    rest (settle), which costs less than a failed continuation with gmin
+    stepping.
     """
     vectors, index = states[setting[0]]
     if setting[0] != setting[1]:
@@ -240,7 +288,7 @@ def setting_start(folder, name, states, setting, vdd):
             f"dc vsup {TRIM_VDD:g} {vdd:.9g} {(vdd - TRIM_VDD) / SUPPLY_STEPS:.9g}\n"
             f"write {name}_supply.raw\n")
     spice.run(folder, f"supply_{name}", deck(f"supply continuation, {name}", TRIM_VDD, body,
-              start=spice.nodeset(vectors, index)))
+              start=settle(folder, name, vectors, index, setting, TRIM_TEMP, TRIM_VDD)))
     continued = spice.read_raw(folder / f"{name}_supply.raw")
     if continued["v(vdd)"].size != SUPPLY_STEPS + 1 or abs(continued["v(vdd)"][-1] - vdd) > 1e-6:
         raise measure.MeasureError(f"{name}: supply continuation stopped at {continued['v(vdd)'][-1]:.4f} V")
@@ -346,22 +394,19 @@ def flip_lines(tag, temp, length):
 
 
 def outside_start(folder, setting, vdd, flip_temp, sign, branch, tag, fine, fine_held):
-    """Nodeset and temperature of the outside branch from the flip transient of
-    the fine run tag.
+    """Flip transient of the fine run tag that ends on the outside branch, and
+    its temperature.
 
     Close to the edge the comparator regenerates slowly, so a flip that has
     not settled on the outside branch is run again further out and for
-    longer, from the last point of the fine sweep on the inside branch. The
-    fast edges of the flip leave floating stack nodes in the gates below vss,
-    where they would stay for milliseconds, and Newton fails from there, so
-    the nodeset is clipped to the rails.
+    longer, from the last point of the fine sweep on the inside branch.
     """
     length = FLIP_TIME
     for attempt in range(FLIP_TRIES + 1):
         flip = spice.read_raw(folder / f"{tag}_flip.raw")
         finished = abs(flip["time"][-1] - length) < 1e-9
         if finished and held_count({name: values[-1:] for name, values in flip.items()}, branch, vdd):
-            return spice.nodeset(flip, rails=(0.0, vdd)), flip_temp
+            return flip, flip_temp
         if attempt == FLIP_TRIES:
             break
         flip_temp = flip_point(flip_temp, sign)
@@ -439,18 +484,22 @@ def leaving_edge(folder, tag, coarse, vdd, setting, limit, sign, flip):
     raise measure.MeasureError(f"{tag}: fine sweeps held the branch after {ROUNDS} restarts")
 
 
-def outside_run(folder, tag, setting, vdd, start, flip_temp, sign, branch, end):
+def outside_run(folder, tag, setting, vdd, flip, flip_temp, sign, branch, end):
     """From the flip's end, a fine sweep back to the re-entry edge and a 1 C
     sweep out to the end of the range. Returns the re-entry edge, the flag
-    levels at the end of the range and whether the flag held throughout."""
+    levels at the end of the range and whether the flag held throughout.
+
+    The fast edges of the flip leave floating stack nodes in the gates below
+    vss, so the nodeset is clipped to the rails."""
     back = -sign
     body = (FALLBACK_OFF + codes(*setting) +
             sweep(f"{tag}_back", flip_temp, flip_temp + back * OUTSIDE_SPAN, back * FINE_STEP, branch, vdd) +
             f"option temp = {flip_temp:g}\n"
             f"dc temp {flip_temp:g} {end:g} {sign:g}\n"
             f"write {tag}_out.raw {PROBES}\n")
-    spice.run(folder, f"outside_{tag}", deck(f"outside branch, {tag}", vdd, body, start=start),
-              sweep_may_stop=True)
+    settled_start(lambda start: spice.run(folder, f"outside_{tag}", deck(
+        f"outside branch, {tag}", vdd, body, start=start), sweep_may_stop=True),
+        spice.nodeset(flip, rails=(0.0, vdd)), folder, tag, flip, -1, setting, flip_temp, vdd)
 
     returned = spice.read_raw(folder / f"{tag}_back.raw")
     temps, held = branch_start(returned, flip_temp, branch, vdd, f"{tag}: sweep back")
@@ -491,8 +540,8 @@ def edges(folder, starts, vdd, chosen, mid=True):
                 continue
             flag_ok &= held
             branch, other, end = OUTSIDE[name]
-            start, flip_temp = outside_start(folder, code, vdd, flip_temp, sign, branch, *last_round)
-            other_edge, levels, held = outside_run(folder, tag, code, vdd, start, flip_temp, sign, branch, end)
+            flip, flip_temp = outside_start(folder, code, vdd, flip_temp, sign, branch, *last_round)
+            other_edge, levels, held = outside_run(folder, tag, code, vdd, flip, flip_temp, sign, branch, end)
             found[(other, setting)] = other_edge
             flag_ok &= held and measure.states_ok(levels, end, vdd)
     if chosen == MID and mid:

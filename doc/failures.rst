@@ -356,12 +356,34 @@ and M2's gates alone, since the return differences of nested cuts multiply.
 That rule matched a directly measured ratio to 2.5e-5 on a small two-loop
 circuit of controlled sources.
 
-4.11 Trip runs void at slow and 1.08 V (open)
----------------------------------------------
+4.11 Trip runs void at slow and 1.08 V
+--------------------------------------
 
 The clean-clone CI run of f7af187 found 3 of the 30 mismatch samples at slow
 and 1.08 V without a value (first sample 4). The trip bench reaches the row's
 supply by a DC continuation in vdd from 1.2 V at the chosen code, with gmin
 stepping allowed, and that operating point failed. With 2.4 pF from dr1 to
 ng (run of 5eb7c96) four samples failed instead, in the flip transient of the
-hot edge. Neither has been mended.
+hot edge.
+
+Cause: nodes that only leakage drives. After the code step of sample 4 the
+XOR's pull-up stack node ``xxor.pu3``, between two PMOS that are both off,
+sat at 0.869 V and still rose 1.4 mV/us; its DC value is vdd. A nodeset
+there stopped Newton, with gmin stepping and source stepping too, and the
+same nodeset without that node converged. With the continuation mended,
+samples 15 and 25 then failed at the start of the hot outside branch at 86 C,
+after the flip: the ready block's enable stack node ``xready.enc1`` sat at
+0.020 V against its DC 0.189 V (a PMOS in weak inversion against an off one),
+with ``xxor.pu1`` and ``xready.fmid1`` also tens of mV off. Newton failed from
+that nodeset at 85 to 88 C and from no nodeset at all, and converged from the
+DC solution reached by a temperature sweep from 84 C.
+
+Fix: a transient of 1 ms at rest from the state as .ic, clipped to the rails,
+brings those nodes to their DC values in about 3 s (``settle`` in the trip
+bench); its comparator states must match the start. The supply continuation
+always starts from it. The outside branch starts from the flip's end as
+before and, where ngspice fails there, once more from the settled state,
+since that fails in a few seconds and is rare. With it, all 30 samples at
+slow and 1.08 V give values (``signoff sim signoff/lastemp_guard.toml trip
+--corner slow --samples 30 --at vdd=1.08``), 3 of them through the retry at
+the hot outside branch, in 3 min 48 s on 8 cores.

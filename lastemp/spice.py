@@ -110,9 +110,9 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def initial(vectors, index=-1):
+def initial(vectors, index=-1, rails=None):
     """.ic lines for every circuit node of a solution, as nodeset gives them."""
-    return nodeset(vectors, index).replace(".nodeset ", ".ic ")
+    return nodeset(vectors, index, rails).replace(".nodeset ", ".ic ")
 
 
 def nodeset(vectors, index=-1, rails=None):

@@ -117,3 +117,4 @@ def test_nodeset_clips_to_the_rails():
     vectors = {"v(a)": np.array([-0.12]), "v(b)": np.array([1.25]), "v(c)": np.array([0.5])}
     assert spice.nodeset(vectors, rails=(0.0, 1.2)) == ".nodeset v(a)=0\n.nodeset v(b)=1.2\n.nodeset v(c)=0.5\n"
     assert spice.nodeset(vectors) == ".nodeset v(a)=-0.12\n.nodeset v(b)=1.25\n.nodeset v(c)=0.5\n"
+    assert spice.initial(vectors, rails=(0.0, 1.2)) == ".ic v(a)=0\n.ic v(b)=1.2\n.ic v(c)=0.5\n"
