@@ -25,7 +25,9 @@ xr8 n7  top sub rhigh w=2u l=11u
 * Trim bit buffer
 * ------------------------------------------------------------------------------
 * The pin drives one small gate; the multiplexer sees only local levels.
-.subckt lastemp_trimbuf vdd vss pin bit bitn
+* An open pin is pulled to vss by a copy of nbias, so an open bus reads 0000.
+.subckt lastemp_trimbuf vdd vss pin bit bitn bias
+xpd pin  bias vss vss sg13_lv_nmos w=1u l=12u      ; xnb's VGS at 1/12 of its W/L: 15 nA at 27 C, 28 nA at 125 C (core bench, tt)
 xn1 bitn pin vss vss sg13_lv_nmos w=0.3u l=0.13u   ; static levels only, minimum size
 xp1 bitn pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xn2 bit  bitn vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -209,14 +211,14 @@ xr131 s130 s131 vss rhigh w=2u l=11u
 xr132 s131 s132 vss rhigh w=2u l=11u
 
 * trim bits
-xbc0 vdd vss tc0 bc0 bc0n lastemp_trimbuf
-xbc1 vdd vss tc1 bc1 bc1n lastemp_trimbuf
-xbc2 vdd vss tc2 bc2 bc2n lastemp_trimbuf
-xbc3 vdd vss tc3 bc3 bc3n lastemp_trimbuf
-xbh0 vdd vss th0 bh0 bh0n lastemp_trimbuf
-xbh1 vdd vss th1 bh1 bh1n lastemp_trimbuf
-xbh2 vdd vss th2 bh2 bh2n lastemp_trimbuf
-xbh3 vdd vss th3 bh3 bh3n lastemp_trimbuf
+xbc0 vdd vss tc0 bc0 bc0n nbias lastemp_trimbuf
+xbc1 vdd vss tc1 bc1 bc1n nbias lastemp_trimbuf
+xbc2 vdd vss tc2 bc2 bc2n nbias lastemp_trimbuf
+xbc3 vdd vss tc3 bc3 bc3n nbias lastemp_trimbuf
+xbh0 vdd vss th0 bh0 bh0n nbias lastemp_trimbuf
+xbh1 vdd vss th1 bh1 bh1n nbias lastemp_trimbuf
+xbh2 vdd vss th2 bh2 bh2n nbias lastemp_trimbuf
+xbh3 vdd vss th3 bh3 bh3n nbias lastemp_trimbuf
 
 * cold multiplexer, code k selects s117 + k (k - 8 steps from s125)
 xmc vdd vss bc0 bc0n bc1 bc1n bc2 bc2n bc3 bc3n

@@ -233,10 +233,12 @@ so its cases stay open in ``signoff/pending``.
      - Partly fixed. The ready bench drives nbias from the real core and
        loads vref with the real comparators, the top level carries estimated
        wire loads on nbias and vdiv, and the drawn core gives real wire loads
-       on its own nets in ``signoff/lastemp_core.toml``. The landed core's
-       trim pins have no pull-downs yet.
-     - ``trim_pulldowns``, ``wire_loads`` and ``sizing_citations`` are listed
-       as open
+       on its own nets in ``signoff/lastemp_core.toml``. Each trim pin has
+       a pull-down from nbias (1u x 12u): 15 nA at 27 C and 28 nA at 125 C
+       driven high, and an open pin sits at 33 uV (``signoff sim
+       signoff/lastemp_core.toml core --corner tt --schematic``).
+     - ``trim_pulldown`` and ``open_bus`` (core bench); ``wire_loads`` and
+       ``sizing_citations`` are listed as open
    * - R3.10
      - supply_ok cannot see a VREF that rises with the supply.
      - serious
