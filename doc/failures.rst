@@ -119,6 +119,15 @@ the code law read 0.385 %, start-up took 27.2 us at 0 C, four trip runs of
 supply steps at tt and slow. The larger capacitor slows the core's recovery
 from each disturbance. The core is back at 0.3 pF and the row stays open.
 
+A third attempt gave the follower four times the current (``xsk`` 2u x 20u,
+``xsf`` 0.6u x 4u) with 0.3 pF, to move the pole at ``ng`` up without
+slowing the core. It made the margin worse at every corner: -139 to 17.9
+degrees at tt, -2.1 to 16.3 at slow and -158 to 30.4 at fast (loop bench on
+a copy of the cell). The crossover is set by M1's transconductance into
+``dr1``, and the faster follower raised the loop gain there as much as it
+raised the pole. The best margin met without breaking the slow corner stays
+43.4 degrees at 1.2 pF, whose slow-corner trim and start-up were not run.
+
 2. Comparator
 =============
 
