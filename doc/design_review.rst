@@ -198,7 +198,11 @@ so its cases stay open in ``signoff/pending``.
        sweeps run with no fallback, and the trim readings are checked for
        settling instead of being taken blindly. A transient that aborts on
        its timestep is run again with 50 ns steps (design failures, section
-       4.8).
+       4.8). Stack nodes that only leakage drives are brought to their DC
+       values by a transient at rest before the supply continuation, and
+       before the outside branch where its first start fails (design
+       failures, section 4.11); all 30 samples at slow and 1.08 V then gave
+       values.
      - ``flag_trimmed_mismatch``, ``trim_code_margin``,
        ``trip_untrimmed_cold``, ``trip_untrimmed_hot``
    * - R3.6
