@@ -3,50 +3,55 @@
 * ==============================================================================
 
 .subckt lastemp_comp vdd vss inp inn out ok
+* Densities are read at tt, 1.2 V and 27 C. IC is taken against the Ispec of
+* the sizing tables, section 4 (NMOS) and section 5 (PMOS).
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 
 * beta multiplier
-XMB1 nbias   nbias   vss     vss sg13_lv_nmos w=2u    l=4u   $ gm/ID 27 at 93 nA, weak inversion
-XMB2 pbias   nbias   degen   vss sg13_lv_nmos w=8u    l=4u   $ K = 4 against MB1, gm/ID 31
+XMB1 nbias   nbias   vss     vss sg13_lv_nmos w=2u    l=4u   $ 93 nA at 187 nA/sq, IC 0.25, gm/ID 26.5 (sizing tables, section 2)
+XMB2 pbias   nbias   degen   vss sg13_lv_nmos w=8u    l=4u   $ K = 4 against MB1, IC 0.06, gm/ID 31 (sizing tables, section 2)
 XRB  degen   vss     vss         rhigh        w=0.5u  l=240u $ 0.78 MOhm, 72 mV at 93 nA
-XMB3 nbias   pbias   vdd     vdd sg13_lv_pmos w=1u    l=10u  $ overdrive 0.13 V, gm/ID 12
+XMB3 nbias   pbias   vdd     vdd sg13_lv_pmos w=1u    l=10u  $ IC 4.3, gm/ID 12 (sizing tables, section 3), overdrive 0.13 V
 XMB4 pbias   pbias   vdd     vdd sg13_lv_pmos w=1u    l=10u  $ matches MB3
 
 * start-up
 XMS3 pullup  vss     vdd     vdd sg13_lv_pmos w=0.15u l=200u $ 14 nA pull-up at 1.2 V
 XMS4 startup vss     pullup  vdd sg13_lv_pmos w=0.15u l=200u $ stacked with MS3, 14 nA
-XMS2 startup nbias   vss     vss sg13_lv_nmos w=1u    l=4u   $ half of MB1, 3x the pull-up current
+XMS2 startup nbias   vss     vss sg13_lv_nmos w=1u    l=4u   $ half of MB1's W/L, 47 nA at its density against the 14 nA pull-up
 XMS1 pbias   startup vss     vss sg13_lv_nmos w=0.15u l=20u  $ W/L 0.0075 bounds the kick into pbias
 XCS  vdd     startup             cap_cmim     w=12u   l=12u  $ 0.22 pF, lifts startup with the supply ramp
 
 * cascode bias, one diode above the tail
 XMB5 vcasc   pbias   vdd     vdd sg13_lv_pmos w=1u    l=20u  $ half of MB3, about 45 nA into the tail
-XMD  vcasc   vcasc   tail    vss sg13_lv_nmos w=1.2u  l=1u   $ 7x the cascode density, pair VDS 0.11 to 0.15 V
+XMD  vcasc   vcasc   tail    vss sg13_lv_nmos w=1.2u  l=1u   $ 38 nA/sq, 8x the cascodes at balance, pair VDS 0.11 to 0.15 V
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
 
 * tail and input pair
-XMT  tail    nbias   vss     vss sg13_lv_nmos w=5u    l=4u   $ 0.38 uA at 27 C, 4x MB1 with DIBL at 0.4 V
-XM1  dl      inp     tail    vss sg13_lv_nmos w=40u   l=12u  $ 480 um2, 0.25 mV pair sigma, gm/ID 31
+* The tables hold 1 um wide devices. Each input device is one 40u finger, for
+* which the kit's model may give less current per micron (design failures,
+* section 1.5).
+XMT  tail    nbias   vss     vss sg13_lv_nmos w=5u    l=4u   $ 2.5x MB1's W/L carries 4.1x its current, 0.38 uA at 27 C, IC 0.4 (sizing tables, section 4)
+XM1  dl      inp     tail    vss sg13_lv_nmos w=40u   l=12u  $ 480 um2, 0.25 mV pair sigma (sizing tables, section 8), gm/ID 30 at half the tail
 XM2  dr      inn     tail    vss sg13_lv_nmos w=40u   l=12u  $ matches M1
 
 * cascodes
 * They hold the pair's drains off vdd. Without them the pair's output
 * conductance moved the hysteresis by 1.3 mV over the supply range.
-XMC1 left    vcasc   dl      vss sg13_lv_nmos w=40u   l=1u   $ 5 nA/sq, 0.07 V or more of VDS at 1.08 V
+XMC1 left    vcasc   dl      vss sg13_lv_nmos w=40u   l=1u   $ 4.8 nA/sq at balance, IC 0.006, leaves 0.07 V or more of VDS at 1.08 V
 XMC2 right   vcasc   dr      vss sg13_lv_nmos w=40u   l=1u   $ matches MC1
 
 * diode loads
-XM3  left    left    vdd     vdd sg13_lv_pmos w=1.8u  l=4u  $ 7.2 um2, 0.82 mV a device, sizing tables section 8
+XM3  left    left    vdd     vdd sg13_lv_pmos w=1.8u  l=4u  $ 7.2 um2, 0.82 mV a device (sizing tables, section 8), IC 2 at half the tail
 XM4  right   right   vdd     vdd sg13_lv_pmos w=1.8u  l=4u  $ matches M3
 
 * cross-coupled loads
-XM6  left    right   vdd     vdd sg13_lv_pmos w=2.05u l=4u  $ 1.14x M4, 6.5 mV hysteresis at 27 C (DC)
+XM6  left    right   vdd     vdd sg13_lv_pmos w=2.05u l=4u  $ 1.14x M4, 6.5 mV hysteresis at 27 C (DC, comp bench)
 XM7  right   left    vdd     vdd sg13_lv_pmos w=2.05u l=4u  $ 1.14x M3
 
 * ------------------------------------------------------------------------------
@@ -56,13 +61,15 @@ XM7  right   left    vdd     vdd sg13_lv_pmos w=2.05u l=4u  $ 1.14x M3
 * push-pull stage
 XM8  stage   right   vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ 1/3.2 of M4, light load on right
 XM9  mirror  left    vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ 1/3.2 of M3
-XM10 mirror  mirror  vss     vss sg13_lv_nmos w=1u    l=4u   $ gm/ID 24 at 0.09 uA
+XM10 mirror  mirror  vss     vss sg13_lv_nmos w=1u    l=4u   $ 0.11 uA at 27 C, IC 0.56, gm/ID 23 (sizing tables, section 2)
 XM11 stage   mirror  vss     vss sg13_lv_nmos w=1u    l=4u   $ matches M10
 
 * output NOR of stage and okb
+* inv_x1 sizes, 39/35 ps into 5 fF at tt (sizing tables, section 7). The
+* PMOS stack of two halves the pull-up.
 XMN1 out     stage   vss     vss sg13_lv_nmos w=0.5u  l=0.13u $ drives one XOR input and 5 fF
 XMN2 out     okb     vss     vss sg13_lv_nmos w=0.5u  l=0.13u $ as MN1
-XMP1 norpull okb     vdd     vdd sg13_lv_pmos w=1u    l=0.13u $ 2x NMOS for equal edges
+XMP1 norpull okb     vdd     vdd sg13_lv_pmos w=1u    l=0.13u $ 2x NMOS, as inv_x1
 XMP2 out     stage   norpull vdd sg13_lv_pmos w=1u    l=0.13u $ as MP1
 
 * ------------------------------------------------------------------------------
@@ -74,9 +81,13 @@ XMP2 out     stage   norpull vdd sg13_lv_pmos w=1u    l=0.13u $ as MP1
 * still leaks about a tenth of its current at ff and 125 C.
 XMK1 alive   left    vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ 1/3.2 of M3
 XMK2 alive   right   vdd     vdd sg13_lv_pmos w=0.56u l=4u   $ as MK1
-XMK3 alive   vss     vss     vss sg13_lv_nmos w=4u    l=4u   $ off-current of 0.8x the tail, sizing tables section 6
+XMK3 alive   vss     vss     vss sg13_lv_nmos w=4u    l=4u   $ 0.8x the tail's W, 15.8 nA/um off at ff and 125 C (sizing tables, section 6)
 
 * ok is NOR of dead and startup, okb holds out low
+* The NMOS stay at 0.13u, where section 6 of the sizing tables gives the least
+* off current (6.7 nA/um at ff and 125 C). The PMOS use l=0.3u, which leaks
+* 2.4 nA/um there, near the table's 0.5u row (1.6 nA/um) and far below its
+* 0.13u row (13.9 nA/um).
 XMK4 dead    alive   vss     vss sg13_lv_nmos w=0.3u  l=0.13u $ minimum inverter
 XMK5 dead    alive   vdd     vdd sg13_lv_pmos w=0.5u  l=0.3u  $ l=0.3u for low leakage
 XMK6 ok      dead    vss     vss sg13_lv_nmos w=0.3u  l=0.13u $ minimum NOR

@@ -1,15 +1,16 @@
 * ==============================================================================
 * lastemp_core.spice : PTAT core, tap string and trim multiplexers
 * ==============================================================================
-* Sizes cite the operating point of the typical core run (make core) and the
-* gm/ID, matching and leakage tables (make tables). I is the PTAT unit current,
-* 0.45 uA at 27 C typical.
+* Sizes cite the sizing tables at the typical operating point of the core at
+* 27 C and 1.2 V, where the PTAT unit current I is 0.575 uA. IC is taken
+* against the Ispec of the sizing tables, section 4 (NMOS) and section 5 (PMOS).
 
 * ------------------------------------------------------------------------------
 * Eight rhigh units in series
 * ------------------------------------------------------------------------------
-* Every resistor of the core is this 2u x 11u unit (7.6 kOhm), so R1 and the
-* string match: 22 um2 gives 1.1 % per unit, 0.3 % for R1 against a tap.
+* Every resistor of the core is this 2u x 11u unit (7.9 kOhm at 27 C), so R1
+* and the string match. 22 um2 gives 1.1 % per unit from the kit's 5 % um, and
+* 0.3 % for R1 against a tap.
 .subckt lastemp_rseg8 top bot sub
 xr1 bot n1  sub rhigh w=2u l=11u
 xr2 n1  n2  sub rhigh w=2u l=11u
@@ -24,11 +25,13 @@ xr8 n7  top sub rhigh w=2u l=11u
 * ------------------------------------------------------------------------------
 * Trim bit buffer
 * ------------------------------------------------------------------------------
-* The pin drives one small gate; the multiplexer sees only local levels.
+* The pin drives one small gate and the multiplexer sees only local levels.
 * An open pin is pulled to vss by a copy of nbias, so an open bus reads 0000.
+* The inverters are half of inv_x1 (3.0 fF of input, sizing tables, section 7)
+* and carry static levels only.
 .subckt lastemp_trimbuf vdd vss pin bit bitn bias
-xpd pin  bias vss vss sg13_lv_nmos w=1u l=12u      ; xnb's VGS at 1/12 of its W/L: 15 nA at 27 C, 28 nA at 125 C (core bench, tt)
-xn1 bitn pin vss vss sg13_lv_nmos w=0.3u l=0.13u   ; static levels only, minimum size
+xpd pin  bias vss vss sg13_lv_nmos w=1u l=12u      ; 1/12 of xnb's W/L, IC 0.24 (sizing tables, section 4), 15 nA at 27 C, 28 nA at 125 C (core bench, tt)
+xn1 bitn pin vss vss sg13_lv_nmos w=0.3u l=0.13u   ; minimum size
 xp1 bitn pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xn2 bit  bitn vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp2 bit  bitn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -37,8 +40,10 @@ xp2 bit  bitn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * ------------------------------------------------------------------------------
 * Two-way transmission-gate multiplexer
 * ------------------------------------------------------------------------------
-* No DC current flows through a switch, so only leakage matters: the taps
-* lie between 0.3 and 0.8 V, where the pair conducts at 1.08 V.
+* No DC current flows through a switch, so minimum devices serve. The taps lie
+* between 0.33 and 0.76 V. At 1.08 V and ss the NMOS passes taps below about
+* 0.6 V and the PMOS taps above about 0.49 V (0.13u thresholds of 0.47 V and
+* -0.49 V at 27 C, sizing tables, sections 4 and 5).
 .subckt lastemp_mux2 vdd vss sel seln in0 in1 out
 xn0 in0 seln out vss sg13_lv_nmos w=0.3u l=0.13u
 xp0 in0 sel  out vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -77,9 +82,15 @@ xl3  vdd vss b3 b3n m2a m2b out lastemp_mux2
 .subckt lastemp_core vdd vss tc0 tc1 tc2 tc3 th0 th1 th2 th3 tap_cold tap_hot nbias
 
 * beta multiplier pair, K = 8
-* 48u x 6u unit: IC near 0.1 at I, sigma(dVT) 0.24 mV against 58 mV on R1.
-* Sources sit on src (about 1.8 V_R1) so that the follower sink keeps its
-* drain above 0.1 V when the long NMOS threshold falls near zero (ff, 125 C).
+* 48u x 6u units in weak inversion. M1 runs at 72 nA/sq (IC 0.09, gm/ID 30)
+* and each M2 unit at I/8 (IC 0.012, gm/ID 32), sizing tables, sections 2 and
+* 4. A unit's threshold sigma is 0.23 mV for 288 um2 by the A_VT of the sizing
+* tables, section 8, against 59 mV on R1 at 27 C. Each unit is one 48u finger,
+* for which the kit's model may give less current per micron than the 1 um
+* wide devices of the tables (design failures, section 1.5).
+* Sources sit on src (1.4 V_R1, 81 mV at 27 C) so that the follower sink keeps
+* its drain above 0.1 V when the long NMOS threshold falls near zero (ff,
+* 125 C).
 xm1  c1 ng src   vss sg13_lv_nmos w=48u l=6u
 xm2a c2 ng r1top vss sg13_lv_nmos w=48u l=6u
 xm2b c2 ng r1top vss sg13_lv_nmos w=48u l=6u
@@ -91,13 +102,16 @@ xm2g c2 ng r1top vss sg13_lv_nmos w=48u l=6u
 xm2h c2 ng r1top vss sg13_lv_nmos w=48u l=6u
 
 * cascodes
-* Both drains are held near 0.3 V, 6.8 UT or more at every corner. Without
-* them M2 follows vdd and its output conductance (0.4 /V in weak inversion)
-* moves V_R1 by 4.6 % over the supply range.
-xc1 dr1 vcas c1 vss sg13_lv_nmos w=5u l=10u    ; half of xc2, sets M1 drain 40 mV lower, 7.2 UT
-xc2 pg  vcas c2 vss sg13_lv_nmos w=10u l=10u   ; weak inversion, gm/ID near 28, M2 drain 6.3 UT or more
+* Both drains are held near 0.3 V, 6.3 UT or more at every corner. Without
+* them M2 follows vdd, and its output conductance (gds/ID near 0.5 /V at
+* L = 6u in weak inversion, sizing tables, section 2) moves V_R1 by 4.6 % over
+* the supply range.
+xc1 dr1 vcas c1 vss sg13_lv_nmos w=5u l=10u    ; half of xc2, IC 1.5 and gm/ID 18, so M1's drain sits 46 mV lower, 7.2 UT or more at tt
+xc2 pg  vcas c2 vss sg13_lv_nmos w=10u l=10u   ; moderate inversion, IC 0.75 and gm/ID 22 (sizing tables, sections 2 and 4), M2 drain 6.3 UT or more
 
 * R1, 13 units, and the source resistor, 6 units
+* R1 sets I = V_R1 / R1. The source resistor carries 3I (both branches and
+* the cascode bias).
 xr1a r1top r1m   vss lastemp_rseg8
 xr1b r1m   r1u1  vss rhigh w=2u l=11u
 xr1c r1u1  r1u2  vss rhigh w=2u l=11u
@@ -112,17 +126,21 @@ xrs5 rs4   rs5   vss rhigh w=2u l=11u
 xrs6 rs5   vss   vss rhigh w=2u l=11u
 
 * PMOS mirrors, 1:1
-* L = 20u for matching at fixed current (0.3 % per pair). W = 5u keeps the
-* gate node light enough for the core to settle in 7 us at the slow corner.
+* L = 20u for matching at fixed current. A 5u x 20u pair has 0.31 mV of
+* threshold sigma (sizing tables, section 8), 0.25 % of the current at gm/ID
+* 7.9 (2.3 uA/sq, IC 11, sizing tables, sections 3 and 5). W = 5u keeps pg
+* light, so the core settles within 1 % in 6.5 us at tt and 10.1 us at ss,
+* 125 C and 1.08 V (design failures, section 1.4).
 xm3 pg   pg vdd vdd sg13_lv_pmos w=5u l=20u
 xm4 dr1  pg vdd vdd sg13_lv_pmos w=5u l=20u
 xm5 s132 pg vdd vdd sg13_lv_pmos w=5u l=20u
 
 * level shift for the M1 gate
-* A 0.15u x 2u follower drops 0.35 to 0.5 V, which keeps the cascode on M1
-* saturated at 125 C on the fast corner.
+* A 0.15u x 4u follower in strong inversion (IC 15, gm/ID 7, sizing tables,
+* section 4) drops 0.35 to 0.5 V, 0.48 V at tt and 27 C, which keeps the
+* cascode on M1 saturated at 125 C on the fast corner.
 xsf vdd dr1 ng  vss sg13_lv_nmos w=0.15u l=4u
-xsk ng  vcas vss vss sg13_lv_nmos w=0.5u l=20u   ; follower sink, 0.1 to 0.4 uA
+xsk ng  vcas vss vss sg13_lv_nmos w=0.5u l=20u   ; follower sink, 0.37 to 0.44 uA at tt, in triode at VDS 0.13 to 0.21 V
 
 * follower bypass
 * The follower drives 10 pF of pair gates, a pole inside the M1 loop, and the
@@ -132,21 +150,26 @@ xcf dr1 ng cap_cmim w=14u l=14u
 
 * cascode bias
 xm6 vcas pg vdd vdd sg13_lv_pmos w=5u l=20u
-xcb vcas vcas src vss sg13_lv_nmos w=0.5u l=10u  ; strong inversion, VGS 0.4 V at I
+xcb vcas vcas src vss sg13_lv_nmos w=0.5u l=10u  ; strong inversion at I (IC 15, gm/ID 7.3, sizing tables, section 4), VGS 0.47 V
 
 * bias output
-* I/4 per square, near 0.12 uA per square at 27 C, with its source on vss.
+* xm7 is a quarter of a mirror and carries 0.16 uA at 27 C, 0.28 I. xnb takes
+* it at 160 nA/sq with its source on vss (IC 0.21, gm/ID 27, sizing tables,
+* section 4), and every nbias copy runs near that density.
 xm7 nbias pg vdd vdd sg13_lv_pmos w=1.25u l=20u
 xnb nbias nbias vss vss sg13_lv_nmos w=6u l=6u
 
 * start-up
 * The injector pulls pg towards ng until the mirrors carry current, which
-* vcas senses. Running, its gate is near 0 V and its source at ng (0.15 V or
+* vcas senses. Running, its gate is near 0 V and its source at ng (0.13 V or
 * more), so its off current stays far below 0.1 % of I at 80 C even at the
-* off-current limit. Sensing ng instead let the injected charge end the kick.
-xpu sense vss vdd vdd sg13_lv_pmos w=0.15u l=40u    ; weak pull-up, tens of nA
-xsn sense vcas vss vss sg13_lv_nmos w=1u l=1u       ; vcas 0.55 V or more once running
-xinj pg sense ng vss sg13_lv_nmos w=1u l=0.13u      ; short channel, VT 0.4 V
+* off-current limit (0.013 % at tt, core bench). Sensing ng instead let the
+* injected charge end the kick.
+* The pull-up runs in strong inversion at full VGS, so its long channel sets
+* the current.
+xpu sense vss vdd vdd sg13_lv_pmos w=0.15u l=40u    ; 0.14 uA at 27 C, 0.11 to 0.19 uA over temperature at tt
+xsn sense vcas vss vss sg13_lv_nmos w=1u l=1u       ; vcas 0.49 V or more at tt once running, microamps at that VGS (sizing tables, section 2)
+xinj pg sense ng vss sg13_lv_nmos w=1u l=0.13u      ; short channel, VT 0.41 V (sizing tables, section 4)
 
 * tap string, 132 units from vss
 xsa01 s008 vss  vss lastemp_rseg8

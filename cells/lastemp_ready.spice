@@ -9,8 +9,9 @@
 * ------------------------------------------------------------------------------
 
 * 21 rhigh units, 10 below vdiv, k = 0.476
-* Each unit is 0.5u x 150u (75 um2, 0.58 % a unit), so k has 0.13 % sigma and
-* supply_ok rises below 1.08 V with VREF 1 % high at 3 sigma.
+* Each unit is 0.5u x 150u (75 um2, 0.58 % a unit from the kit's 5 % um), so k
+* has 0.13 % sigma and supply_ok rises below 1.08 V with VREF 1 % high at
+* 3 sigma.
 xrt01 vdd   t01   vss rhigh w=0.5u l=150u
 xrt02 t01   t02   vss rhigh w=0.5u l=150u
 xrt03 t02   t03   vss rhigh w=0.5u l=150u
@@ -38,7 +39,7 @@ xrb10 b09   vss   vss rhigh w=0.5u l=150u
 * ------------------------------------------------------------------------------
 
 * an open vref pin falls to vss
-xsink  vref  nbias  vss  vss  sg13_lv_nmos  w=2.5u  l=12u  $ 37 nA at tt, 20 nA slow, 92 nA fast (ready bench)
+xsink  vref  nbias  vss  vss  sg13_lv_nmos  w=2.5u  l=12u  $ nbias copy, 178 nA/sq and IC 0.23 (sizing tables, section 4), 37 nA at tt, 20 nA slow, 92 nA fast (ready bench)
 
 * ------------------------------------------------------------------------------
 * Lock-out
@@ -48,8 +49,8 @@ xsink  vref  nbias  vss  vss  sg13_lv_nmos  w=2.5u  l=12u  $ 37 nA at tt, 20 nA 
 * current. No comparator is involved, so the flag is held low at any ramp rate
 * below the supply at which the comparators have headroom. The sink follows
 * nbias, which is largest where the PMOS threshold is smallest (ff, 125 C).
-xplv   lv     vref   vdd    vdd  sg13_lv_pmos  w=0.15u  l=2u  $ releases at 0.94 V tt, 0.99 V slow, 0.89 V fast
-xnlv   lv     nbias  vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ core nbias unit, about 45 nA at tt
+xplv   lv     vref   vdd    vdd  sg13_lv_pmos  w=0.15u  l=2u  $ IC 3.5 at 59 nA, VGS near -0.46 V (sizing tables, section 3), releases at 0.94 V tt, 0.99 V slow, 0.89 V fast (ready bench)
+xnlv   lv     nbias  vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ nbias copy, 59 nA at tt and 27 C, IC 0.25 (sizing tables, section 4)
 
 * two minimum inverters square the slow lv edge
 xplv1  lv_b   lv     vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u
@@ -61,8 +62,10 @@ xnlv2  lv_ok  lv_b   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 * Enable
 * ------------------------------------------------------------------------------
 
-* Gates are minimum size with l=0.3u PMOS, which leak 2.4 nA/um at ff and
-* 125 C against 15 nA/um at 0.13u (sizing tables section 6).
+* Gates are minimum size. The NMOS stay at 0.13u, which has the least off
+* current in the sizing tables, section 6 (6.7 nA/um at ff and 125 C, 1.5 nA/um
+* for a stack of two). The PMOS use l=0.3u, which leaks 2.4 nA/um there, near
+* the table's 0.5u row (1.6 nA/um) and far below its 0.13u row (13.9 nA/um).
 
 * nand3 of window, supply_ok and lv_ok
 xpa1  en_a   window     vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u
@@ -96,14 +99,14 @@ xnen3  ramp_drive  enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * 1.9 MOhm and 2.0 pF
 * The delay is 4.7 us tt, 5.2 us slow and 4.0 us fast with 1.8 pF and
-* 5.7, 6.2 and 4.7 us with 2.2 pF. 2.0 pF keeps fast above 4 us and leaves
-* the slow corner room in the 20 us start-up.
+* 5.7, 6.2 and 4.7 us with 2.2 pF. 2.0 pF gives 5.2 us at tt (ready bench),
+* keeps fast above 4 us and leaves the slow corner room in the 20 us start-up.
 xrc1  ramp_drive  rc1     vss  rhigh  w=0.5u  l=200u
 xrc2  rc1         rc2     vss  rhigh  w=0.5u  l=200u
 xrc3  rc2         charge  vss  rhigh  w=0.5u  l=200u
 xcap  charge  vss  cap_cmim  w=36.2u  l=36.2u
 
-xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ clears 2.0 pF in a few ns, least off-current, sizing tables section 6
+xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ inv_x1's NMOS, 190 ps into 50 fF (sizing tables, section 7), scales to about 8 ns on 2.0 pF
 
 * ------------------------------------------------------------------------------
 * Detector
@@ -111,18 +114,20 @@ xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ clears 2.0 pF
 
 * busy falls once the PMOS current drops below the sink, at vdd - |vgs|.
 * A minimum-length PMOS is used for its wide threshold spread, which offsets
-* the RC spread. w=0.45u holds the mismatch near 10 mV.
-xpdet  busy   charge  vdd    vdd  sg13_lv_pmos  w=0.45u  l=0.13u  $ threshold spread offsets the RC spread
+* the RC spread. w=0.45u holds the mismatch near 10 mV (9.1 mV from the PMOS
+* A_VT of the sizing tables, section 8).
+xpdet  busy   charge  vdd    vdd  sg13_lv_pmos  w=0.45u  l=0.13u  $ VT -0.34 V ff to -0.49 V ss at 0.13u, against -0.29 to -0.39 V at 20u (sizing tables, section 5)
 
-xndet  busy   charge  sense  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ least off-current, busy holds high at power-up
+xndet  busy   charge  sense  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ 0.13u leaks least, 26 pA/um at tt and 27 C (sizing tables, section 6), so busy holds high at power-up
 
-xnlim  sense  nbias   vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ core nbias unit, sets the busy fall
+xnlim  sense  nbias   vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ nbias copy as xnlv, sets the busy fall
 
 * minimum inverter, squares the slow busy edge
 xpdone  ramp_done  busy  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.3u
 xndone  ramp_done  busy  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * done latch, set by ramp_done and cleared by enable_b
+* Two cross-coupled nor2 with PMOS stacks at twice the inverter width.
 * A 0.24 V supply step up leaves charge below the new vdd for a few us, and at
 * ff the detector then reads busy again. The latch holds done until an input
 * of the flag gate falls.
@@ -146,7 +151,7 @@ xnf1  flag_b  enable  fmid1  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 xnf2  fmid1   done    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * output inverter
-xpout  flag  flag_b  vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  $ one sg13g2_inv_1 and 20 fF, sizing tables section 7
+xpout  flag  flag_b  vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  $ one sg13g2_inv_1 (3.7 fF) and 20 fF, where inv_x1 takes 90/81 ps at tt (sizing tables, section 7)
 xnout  flag  flag_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ as xpout
 
 .ends lastemp_ready
