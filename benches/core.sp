@@ -36,11 +36,6 @@ xq11 q10 q11 0 rhigh w=2u l=11u
 xq12 q11 q12 0 rhigh w=2u l=11u
 xq13 q12 0   0 rhigh w=2u l=11u
 
-* the same core with its trim pins open, loaded as xdut
-xopen vdd 0 otc0 otc1 otc2 otc3 oth0 oth1 oth2 oth3 otap_cold otap_hot onbias lastemp_core
-cocold otap_cold 0 100f
-cohot  otap_hot  0 100f
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -54,23 +49,6 @@ meas dc hot_27 find v(tap_hot) at=27
 meas dc hot_80 find v(tap_hot) at=80
 let hot_ratio = hot_80 / hot_27
 echo "hot_ratio = $&hot_ratio"
-
-* trim pull-downs: the current of a pin driven high (tc3 and th3 through
-* 1 kOhm), and the highest open pin, over -40 to 125 C
-let ipin_c = -i(vtc3)
-let ipin_h = -i(vth3)
-let pulldown_ua = 1e6 * vecmax(ipin_c)
-if 1e6 * vecmax(ipin_h) > pulldown_ua
-  let pulldown_ua = 1e6 * vecmax(ipin_h)
-end
-let open_pin_v = vecmax(v(otc0))
-foreach pin otc1 otc2 otc3 oth0 oth1 oth2 oth3
-  if vecmax(v($pin)) > open_pin_v
-    let open_pin_v = vecmax(v($pin))
-  end
-end
-echo "pulldown_ua = $&pulldown_ua"
-echo "open_pin_v = $&open_pin_v"
 
 * start-up injection at 80 C, scaled to the process limit of 1 nA/um at 27 C
 let iptat = -vr1 * i(vr1)

@@ -244,8 +244,8 @@ def settled_start(run, start, folder, name, vectors, index, setting, temp, vdd):
     """run(start) for a DC run whose start is a transient's state; where
     ngspice fails, run(settled start) once more (settle).
 
-    A start with no fallback fails in a few seconds, so the retry costs less
-    than settling every start.
+    About one start in fifteen needs it, so the retry costs less than
+    settling every start.
     """
     try:
         return run(start)
@@ -264,9 +264,7 @@ def setting_start(folder, name, states, setting, vdd):
     and steps the hot bus to its code. A supply change in a transient leaves
     the delay capacitor and other high-impedance nodes drifting for far longer
     than the run, and Newton fails from there, so the row's supply is reached
-    by a DC continuation in vdd instead. It starts from the state settled at
-    rest (settle), which costs less than a failed continuation with gmin
-    stepping.
+    by a DC continuation in vdd instead.
     """
     vectors, index = states[setting[0]]
     if setting[0] != setting[1]:
@@ -287,8 +285,9 @@ def setting_start(folder, name, states, setting, vdd):
     body = (FALLBACK_GMIN + codes(*setting) + f"option temp = {TRIM_TEMP}\n"
             f"dc vsup {TRIM_VDD:g} {vdd:.9g} {(vdd - TRIM_VDD) / SUPPLY_STEPS:.9g}\n"
             f"write {name}_supply.raw\n")
-    spice.run(folder, f"supply_{name}", deck(f"supply continuation, {name}", TRIM_VDD, body,
-              start=settle(folder, name, vectors, index, setting, TRIM_TEMP, TRIM_VDD)))
+    settled_start(lambda start: spice.run(folder, f"supply_{name}", deck(
+        f"supply continuation, {name}", TRIM_VDD, body, start=start)),
+        spice.nodeset(vectors, index), folder, name, vectors, index, setting, TRIM_TEMP, TRIM_VDD)
     continued = spice.read_raw(folder / f"{name}_supply.raw")
     if continued["v(vdd)"].size != SUPPLY_STEPS + 1 or abs(continued["v(vdd)"][-1] - vdd) > 1e-6:
         raise measure.MeasureError(f"{name}: supply continuation stopped at {continued['v(vdd)'][-1]:.4f} V")

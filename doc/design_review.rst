@@ -237,12 +237,11 @@ so its cases stay open in ``signoff/pending``.
      - Partly fixed. The ready bench drives nbias from the real core and
        loads vref with the real comparators, the top level carries estimated
        wire loads on nbias and vdiv, and the drawn core gives real wire loads
-       on its own nets in ``signoff/lastemp_core.toml``. Each trim pin has
-       a pull-down from nbias (1u x 12u): 15 nA at 27 C and 28 nA at 125 C
-       driven high, and an open pin sits at 33 uV (``signoff sim
-       signoff/lastemp_core.toml core --corner tt --schematic``).
-     - ``trim_pulldown`` and ``open_bus`` (core bench); ``wire_loads`` and
-       ``sizing_citations`` are listed as open
+       on its own nets in ``signoff/lastemp_core.toml``. Trim pull-downs
+       from nbias met their current but were taken out again, because two
+       power-up transients then stopped on a comparator flip at vref (design
+       failures, section 1.7).
+     - ``trim_pulldowns`` and ``wire_loads`` are listed as open
    * - R3.10
      - supply_ok cannot see a VREF that rises with the supply.
      - serious

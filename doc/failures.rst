@@ -128,6 +128,36 @@ a copy of the cell). The crossover is set by M1's transconductance into
 raised the pole. The best margin met without breaking the slow corner stays
 43.4 degrees at 1.2 pF, whose slow-corner trim and start-up were not run.
 
+1.7 Trim pull-downs and power-up transients (open)
+--------------------------------------------------
+
+Each trim pin was given a pull-down from nbias (1u x 12u, 15 nA at 27 C and
+28 nA at 125 C driven high, an open pin at 33 uV, core bench at tt), drawn in
+the core with DRC and LVS clean. In the clean-clone CI run of b743e1c two
+whole-circuit transients then stopped with a timestep too small on ``vref``:
+the power-up at fast and -40 C, at 3.33 us where the hot comparator flips
+during the start-up, and the supply step at tt and 0 C. Both ran to the end
+without the pull-downs, and the power-up ran with 20 ns steps instead of
+50 ns. The flip's kick onto ``vref`` is the open cause of section 4.8, and the
+pull-downs only moved the flip in time. A deck bench cannot retry a
+transient, because any ngspice error voids its run. The pull-downs were
+taken out again (branch pulldown holds them) until that cause is mended.
+
+1.8 Operating points against the sizing tables (open)
+-----------------------------------------------------
+
+The size comments were checked against the sizing tables with the whole
+circuit's operating point at tt (a 150 us power-up transient at -40, 27 and
+125 C). The core carries I = 0.575 uA at 27 C, not the 0.45 uA its header
+gave. M2's cascode ``xc2`` runs at IC 0.75 (gm/ID 21.8) at 27 C and in
+triode at 125 C (VDS 0.099 V against VDSAT 0.175 V), which is the headroom
+loss of section 1.5. The PMOS mirrors run at about 0.23 V of overdrive at
+27 C and 0.35 V at 125 C, above the plan's 0.2 V. M1 against M2's eight units
+gives 0.244 mV of threshold sigma, 0.41 % of V_R1 at 27 C against the 0.35 %
+of the budget. The sizing tables have no off-current row for the 0.3u PMOS
+that every gate uses; the comments cite 2.40 nA/um, measured at ff and 125 C.
+No device was changed.
+
 2. Comparator
 =============
 
@@ -390,9 +420,12 @@ DC solution reached by a temperature sweep from 84 C.
 Fix: a transient of 1 ms at rest from the state as .ic, clipped to the rails,
 brings those nodes to their DC values in about 3 s (``settle`` in the trip
 bench); its comparator states must match the start. The supply continuation
-always starts from it. The outside branch starts from the flip's end as
-before and, where ngspice fails there, once more from the settled state,
-since that fails in a few seconds and is rare. With it, all 30 samples at
+and the outside branch start as before and, where ngspice fails, once more
+from the settled state, because that is rare and settling every start would
+add about 6 s to each run. With the outside branch mended this way and the
+continuation always settled, all 30 samples at
 slow and 1.08 V give values (``signoff sim signoff/lastemp_guard.toml trip
 --corner slow --samples 30 --at vdd=1.08``), 3 of them through the retry at
-the hot outside branch, in 3 min 48 s on 8 cores.
+the hot outside branch, in 3 min 48 s on 8 cores. With the continuation
+retried instead, samples 1, 4, 15 and 25 gave values too (the trip bench run
+directly on their netlists), sample 4 through a retry of both continuations.

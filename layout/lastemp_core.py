@@ -39,10 +39,6 @@ BIAS = [
     ("xsn",  "nmos", 1.0,  1.0,  "sense", "vcas",  "vss",  "bias_n"),
     ("xinj", "nmos", 1.0,  0.13, "pg",    "sense", "ng",   "bias_n"),
     ("xcf",  "cmim", 14.0, 14.0, "dr1",   "ng",    None,   "bias_n"),
-] + [
-    # trim pin pull-downs, one a pin, gates on nbias
-    (f"xpd_{pin}", "nmos", 1.0, 12.0, pin, "nbias", "vss", "bias_n")
-    for pin in ("tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3")
 ]
 
 # ------------------------------------------------------------------------------
