@@ -244,7 +244,7 @@ def settled_start(run, start, folder, name, vectors, index, setting, temp, vdd):
     """run(start) for a DC run whose start is a transient's state; where
     ngspice fails, run(settled start) once more (settle).
 
-    About one start in fifteen needs it, so the retry costs less than
+    About one start in a hundred needs it, so the retry costs less than
     settling every start.
     """
     try:

@@ -270,6 +270,7 @@ so its cases stay open in ``signoff/pending``.
      - The CI budget does not close at 80 s a trip run.
      - moderate
      - A trip run takes 33 to 36 s of CPU at tt and 45 to 54 s at slow and
-       fast (design failures, section 4.7), near the 50 s aimed for but not
-       clearly under it, so the case stays open.
+       fast when run alone (design failures, section 4.7), but 68 s on
+       average with eight runs sharing the machine, and the clean-clone
+       ``.ci/run`` of 0c8d379 took 1915 s. The case stays open.
      - the wall time of ``.ci/run``, recorded in the README (Results)

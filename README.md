@@ -37,33 +37,41 @@ The whole-circuit figures below come from the schematic with estimated wire
 loads, in `signoff run signoff/lastemp_guard.toml`, at the corners named. The
 drawn core's figures come from its extracted layout in
 `signoff run signoff/lastemp_core.toml`. Both runs are those that `.ci/run`
-made on a clean clone of commit 5753d0d (both verdicts `SIGNOFF OPEN`). Every
+made on a clean clone of commit 0c8d379 (both verdicts `SIGNOFF OPEN`). Every
 row that is not met yet stands in `signoff/pending` with its reason, and the
 model rows have no bench yet.
 
 | Figure | Value | Limit | Row (run) |
 |---|---|---|---|
-| Trimmed trip error, worst of cold and hot | 0.55 / 2.85 / 1.15 C | 5 C | `trip_trimmed`, tt / slow / fast |
-| Trimmed trip error at 1.08 and 1.32 V, trimmed at 1.2 V | 1.15 to 2.85 C | 5 C | `trip_trimmed_supply`, every corner |
-| Hysteresis, smaller of the two | 3.3 / 3.1 / 3.3 C | 2 C | `hysteresis`, tt / slow / fast |
-| Hysteresis at 1.08 and 1.32 V | 2.8 to 3.7 C | 2 C | `hysteresis_supply`, every corner |
-| Untrimmed trip error, mean plus and minus 3 sigma | cold -6.0 to +6.2 C, hot -5.4 to +7.8 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples |
+| Trimmed trip error, worst of cold and hot | 0.85 to 3.65 C, worst at slow | 5 C | `trip_trimmed`, tt / slow / fast |
+| Trimmed trip error at 1.08 and 1.32 V, trimmed at 1.2 V | 0.85 to 3.65 C | 5 C | `trip_trimmed_supply`, every corner |
+| Hysteresis, smaller of the two | 3.0 to 3.4 C | 2 C | `hysteresis`, tt / slow / fast |
+| Hysteresis at 1.08 and 1.32 V | 3.0 to 3.4 C | 2 C | `hysteresis_supply`, every corner |
+| Untrimmed trip error, mean plus and minus 3 sigma | cold -5.6 to +5.9 C, hot -5.0 to +8.6 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples |
 | Trimmed flag at -40, 27, 125 C, mismatch samples at 1.08 V | correct in every sample | all 90 | `flag_trimmed_mismatch`, every corner |
-| Code law, worst deviation from one-unit steps | 0.0034 to 0.023 % | 0.1 % | `code_law`, every corner |
-| Trim readings, late movement in their slot | 0.0036 to 0.012 % | 0.02 % | `trim_settled`, every corner |
 | Chosen codes, smallest distance from 0 and 15 | 4 | 1 | `trim_code_margin`, every corner, 30 samples at 1.08 V |
-| Flag valid after a 1 us supply ramp | 8.1 to 23.4 us | 20 us | `startup`, 21 points; open at slow and 74 C |
-| Supply power, settled | 6.34 uW | 16 uW | `power`, tt |
+| Code law, worst deviation from one-unit steps | 0.0011 to 0.012 % | 0.1 % | `code_law`, every corner |
+| Trim readings, late movement in their slot | 0.0012 to 0.0062 % | 0.02 % | `trim_settled`, every corner |
+| Window at an open-bus code 0000 | cold 5.25 to 10.55 C, hot 49.95 to 57.35 C | inside -10 to 80 C | `trip_open_cold`, `trip_open_hot`, every corner |
+| Flag valid after a 1 us supply ramp | 7.5 to 19.6 us, latest at slow and 74 C | 20 us | `startup`, 21 points |
+| Supply power, settled | 6.21 uW | 16 uW | `power`, tt |
 | Trimmed flag and comparator states after power-up | correct at 7 of 7 temperatures at tt, 21 of 21 over the corners | all | `function_typical`, `function_corners` |
-| Flag before valid, outside the window | up to 1.22 V at -16 C | 0.108 V | `powerup_flag_low`; open at -16 C |
-| Hot tap, 80 C over 27 C, extracted core | 1.17875 / 1.17408 / 1.18199 | 1.17543 to 1.18251 | `hot_ratio`, tt / slow / fast; open at slow |
+| Flag before valid, outside the window | 15 to 35 mV | 0.108 V | `powerup_flag_low`, 18 points |
+| Supply monitor's rising threshold, 3 sigma, VREF 1 % high | 1.073 to 1.074 V | 1.08 V | `supply_threshold`, every corner |
+| Flag with a window comparator's bias held off | 11 uV or less | 0.108 V | `flag_low_bias_off`, -40 and 125 C |
+| Flag through a 200 us supply ramp | 40 mV or less, ending in the right state | 0.108 V | `flag_low_slow_ramp`, `slow_ramp_end_state` |
+| Flag through 0.24 V supply steps | 1.7e-5 vdd outside, 0.9986 vdd inside | 0.1 / 0.9 vdd | `supply_step_outside`, `supply_step_inside` |
+| Phase margin of M1's loop | 16.4 to 39.9 degrees | 45 degrees | `stability`, every corner; open |
+| Hot tap, 80 C over 27 C, extracted core | 1.1741 to 1.1820, low at slow | 1.17543 to 1.18251 | `hot_ratio`; open at slow |
+| Taps over the supply, extracted core | 2.38 to 3.30 % | 0.1 % | `taps_over_supply`; open |
+| Mirror sigma over mean, hot tap at 27 C, extracted core | 0.59 % | 0.7 % | `mirror_sigma`, tt, 30 samples |
 | Drawn core | 51,575 um2, DRC clean, LVS match | | `lastemp_core.toml` |
 
 Each trip edge is the end of a branch followed in 2 C steps and refined in
 0.1 C steps from the exact solution of its last coarse point, so it is known
-to 0.05 C. A trip run takes about 105 s of CPU. That `.ci/run` took 2619 s
-of wall time on 8 cores, over the 30 minutes aimed for; its first 12 minutes
-shared the machine with another sign-off run.
+to 0.05 C. A trip run took 35 to 119 s, 68 s on average, with eight runs
+sharing the machine. That `.ci/run` took 1915 s of wall time on 8 cores, over
+the 30 minutes aimed for.
 
 ## Use
 
