@@ -33,6 +33,7 @@ SUPPLY_STEPS = 6        # DC continuation from 1.2 V to the row's supply
 STEP_COLD = 1 / 125     # one rhigh unit at tap s125
 STEP_HOT = 1 / 94       # one rhigh unit at tap s094
 MID = (8, 8)
+UNTRIMMED_CORNER = "tt"  # the untrimmed rows read the typical corner at 1.2 V alone
 
 POWER_UP = 20e-6        # mid-scale code from the supply ramp on
 POWER_RAMP = 3e-6       # 12 % fewer iterations than a 1 us ramp
@@ -667,23 +668,22 @@ def main():
     law_error = max(measure.code_law_error_pct(taps_cold, STEP_COLD, +1),
                     measure.code_law_error_pct(taps_hot, STEP_HOT, -1))
 
+    # The mid-scale sweeps feed only the untrimmed rows, so other corners and
+    # supplies skip them.
+    mid = os.environ["SIGNOFF_CORNER"] == UNTRIMMED_CORNER and math.isclose(vdd, TRIM_VDD)
     starts = {"trimmed": setting_start(folder, "trimmed", states, chosen, vdd)}
-    if chosen != MID:
+    if mid and chosen != MID:
         starts["mid"] = setting_start(folder, "mid", states, MID, vdd)
-    found, flag_ok = edges(folder, starts, vdd, chosen)
+    found, flag_ok = edges(folder, starts, vdd, chosen, mid)
     cold_fall, cold_rise = found[("cold_fall", "trimmed")], found[("cold_rise", "trimmed")]
     hot_rise, hot_fall = found[("hot_rise", "trimmed")], found[("hot_fall", "trimmed")]
     error_cold, error_hot = measure.trip_errors(cold_fall, hot_rise)
-    mid_error_cold, mid_error_hot = measure.trip_errors(found[("cold_fall", "mid")],
-                                                        found[("hot_rise", "mid")])
 
-    measure.print_figures({
+    figures = {
         "flag_ok": int(flag_ok),
         "err_max_c": measure.worst_abs(error_cold, error_hot),
         "err_cold_trimmed_c": error_cold,
         "err_hot_trimmed_c": error_hot,
-        "err_cold_untrimmed_c": mid_error_cold,
-        "err_hot_untrimmed_c": mid_error_hot,
         "hyst_min_c": measure.hysteresis(cold_fall, cold_rise, hot_rise, hot_fall),
         "t_cold_fall_c": cold_fall,
         "t_cold_rise_c": cold_rise,
@@ -694,7 +694,11 @@ def main():
         "code_margin": min(min(code, 15 - code) for code in chosen),
         "code_law_err_pct": law_error,
         "trim_late_pct": movement * 100,
-    })
+    }
+    if mid:
+        figures["err_cold_untrimmed_c"], figures["err_hot_untrimmed_c"] = measure.trip_errors(
+            found[("cold_fall", "mid")], found[("hot_rise", "mid")])
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":
