@@ -12,33 +12,45 @@ from pathlib import Path
 import gdstk
 
 # ------------------------------------------------------------------------------
-# Bias devices
+# Devices
 # ------------------------------------------------------------------------------
-# Bodies are vss for nmos and vdd for pmos. Row "mirror" draws a pmos as
-# rotated units of MIRROR_UNIT width, interdigitated with the other mirror
-# devices; "bias_n" and "bias_p" draw one finger. A cmim lists its top plate
-# as drain and its bottom plate as gate, and an rhigh lists its two ends the
-# same way.
+# Bodies are vss for nmos and vdd for pmos. Rows "mirror" and "cascode" draw
+# a pmos as rotated units of their unit width, interdigitated with the other
+# devices of the row. "bias_n" and "bias_p" draw a device as it is listed,
+# its fingers strapped. A cmim lists its top plate as drain and its bottom
+# plate as gate.
 
-MIRROR_UNIT = 1.25
+UNIT_WIDTH = {"mirror": 2.0, "cascode": 3.5}
 
 BIAS = [
-    # name   type    w     l     drain    gate     source  row
-    ("xm3",  "pmos", 5.0,  20.0, "pg",    "pg",    "vdd",  "mirror"),
-    ("xm4",  "pmos", 5.0,  20.0, "dr1",   "pg",    "vdd",  "mirror"),
-    ("xm5",  "pmos", 5.0,  20.0, "s132",  "pg",    "vdd",  "mirror"),
-    ("xm6",  "pmos", 5.0,  20.0, "vcas",  "pg",    "vdd",  "mirror"),
-    ("xm7",  "pmos", 1.25, 20.0, "nbias", "pg",    "vdd",  "mirror"),
-    ("xpu",  "pmos", 0.15, 40.0, "sense", "vss",   "vdd",  "bias_p"),
-    ("xc1",  "nmos", 5.0,  10.0, "dr1",   "vcas",  "c1",   "bias_n"),
-    ("xc2",  "nmos", 10.0, 10.0, "pg",    "vcas",  "c2",   "bias_n"),
-    ("xsf",  "nmos", 0.15, 4.0,  "vdd",   "dr1",   "ng",   "bias_n"),
-    ("xsk",  "nmos", 0.5,  20.0, "ng",    "vcas",  "vss",  "bias_n"),
-    ("xcb",  "nmos", 0.5,  10.0, "vcas",  "vcas",  "src",  "bias_n"),
-    ("xnb",  "nmos", 6.0,  6.0,  "nbias", "nbias", "vss",  "bias_n"),
-    ("xsn",  "nmos", 1.0,  1.0,  "sense", "vcas",  "vss",  "bias_n"),
-    ("xinj", "nmos", 1.0,  0.13, "pg",    "sense", "ng",   "bias_n"),
-    ("xcf",  "cmim", 14.0, 14.0, "dr1",   "ng",    None,   "bias_n"),
+    # name    type    w      l     ng  drain    gate     source  row
+    ("xm3",   "pmos", 14.0,  8.0,  2,  "pg",    "pg",    "vdd",  "mirror"),
+    ("xm4",   "pmos", 14.0,  8.0,  2,  "d4",    "pg",    "vdd",  "mirror"),
+    ("xm5h",  "pmos", 14.0,  8.0,  2,  "dh",    "pg",    "vdd",  "mirror"),
+    ("xm5c",  "pmos", 14.0,  8.0,  2,  "dc",    "pg",    "vdd",  "mirror"),
+    ("xm6",   "pmos", 4.0,   8.0,  1,  "vcas",  "pg",    "vdd",  "mirror"),
+    ("xm7",   "pmos", 4.0,   8.0,  1,  "nbias", "pg",    "vdd",  "mirror"),
+    ("xp4",   "pmos", 28.0,  4.0,  4,  "dr1",   "pcas",  "d4",   "cascode"),
+    ("xp5h",  "pmos", 28.0,  4.0,  4,  "h102",  "pcas",  "dh",   "cascode"),
+    ("xp5c",  "pmos", 28.0,  4.0,  4,  "c132",  "pcas",  "dc",   "cascode"),
+    ("xpb",   "pmos", 1.0,   12.0, 1,  "pcas",  "pcas",  "vdd",  "bias_p"),
+    ("xpu",   "pmos", 0.15,  40.0, 1,  "sense", "vss",   "vdd",  "bias_p"),
+    ("xc1",   "nmos", 10.0,  2.0,  1,  "dr1",   "vcas",  "c1",   "bias_n"),
+    ("xc2",   "nmos", 40.0,  2.0,  4,  "pg",    "vcas",  "c2",   "bias_n"),
+    ("xsf",   "nmos", 1.0,   0.5,  1,  "vdd",   "dr1",   "ng",   "bias_n"),
+    ("xsk",   "nmos", 36.0,  6.0,  6,  "ng",    "nbias", "vss",  "bias_n"),
+    ("xcb",   "nmos", 0.75,  20.0, 1,  "vcas",  "vcas",  "src",  "bias_n"),
+    ("xsb",   "nmos", 6.0,   6.0,  1,  "pcas",  "nbias", "vss",  "bias_n"),
+    ("xnb",   "nmos", 6.0,   6.0,  1,  "nbias", "nbias", "vss",  "bias_n"),
+    ("xsn",   "nmos", 1.0,   1.0,  1,  "sense", "vcas",  "vss",  "bias_n"),
+    ("xinj",  "nmos", 1.0,   0.13, 1,  "pg",    "sense", "ng",   "bias_n"),
+    ("xcd1",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
+    ("xcd2",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
+    ("xcd3",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
+    ("xcd4",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
+] + [
+    (f"xpd_{pin}", "nmos", 1.0, 12.0, 1, pin, "nbias", "vss", "bias_n")
+    for pin in ("tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3")
 ]
 
 # ------------------------------------------------------------------------------
@@ -48,16 +60,16 @@ BIAS = [
 PORTS = ["vdd", "vss", "tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3",
          "tap_cold", "tap_hot", "nbias"]
 
-PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 6.0, 4
+PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 4.0, 6
 SWITCH_W, SWITCH_L           = 0.3, 0.13
 BUFFER_WN, BUFFER_WP         = 0.3, 0.6
 RES_W, RES_L                 = 2.0, 11.0
-STRING_UNITS                 = 132
+STRINGS                      = [("h", 102), ("c", 132)]
 R1_UNITS, RS_UNITS           = 13, 6
-RES_DUMMIES                  = 2
+RES_ROWS, RES_DUMMIES        = 3, 2
 
-HOT_TAPS  = [f"s{102 - k:03d}" for k in range(16)]
-COLD_TAPS = [f"s{117 + k:03d}" for k in range(16)]
+HOT_TAPS  = [f"h{102 - k:03d}" for k in range(16)]
+COLD_TAPS = [f"c{117 + k:03d}" for k in range(16)]
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -198,42 +210,45 @@ def mos(kit, name, kind, w, l, drain, gate, source):
     return Part(name, cell, [Pin(source, xs, pin_y), Pin(drain, xd, pin_y), Pin(gate, xg, top)])
 
 
-def pair_unit(kit, name, drain, gate, source):
-    """48u x 6u in four fingers. Sources strap below, drains above, and the
-    gates join in a poly strap under the source strap."""
+def fingered(kit, name, kind, w, l, fingers, drain, gate, source):
+    """A device in several fingers. Sources strap below, drains above, and
+    the gates join in a poly strap under the source strap."""
     cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(kit.cell("nmos", w=f"{PAIR_W}u", l=f"{PAIR_L}u", ng=str(PAIR_FINGERS))))
-    finger, pitch = PAIR_W / PAIR_FINGERS, PAIR_L + 0.38
-    strips = [k * pitch + 0.15 for k in range(PAIR_FINGERS + 1)]
+    cell.add(gdstk.Reference(kit.cell(kind, w=f"{w}u", l=f"{l}u", ng=str(fingers))))
+    finger, pitch = w / fingers, l + 0.38
+    strips = [k * pitch + 0.15 for k in range(fingers + 1)]
+    sources, drains = strips[0::2], strips[1::2]
 
     # source and drain straps
-    for k, x in enumerate(strips):
-        if k % 2 == 0:
-            box(cell, METAL1, x - 0.08, -0.95, x + 0.08, 0)
-        else:
-            box(cell, METAL1, x - 0.08, finger, x + 0.08, finger + 0.95)
-    box(cell, METAL1, strips[0] - 0.08, -0.95, strips[-1] + 0.08, -0.65)
-    box(cell, METAL1, strips[1] - 0.08, finger + 0.65, strips[-2] + 0.08, finger + 0.95)
-    square(cell, METAL1, strips[3], finger + 0.80, PAD)
-    square(cell, METAL1, strips[2], -0.80, PAD)
+    for x in sources:
+        box(cell, METAL1, x - 0.08, -0.95, x + 0.08, 0)
+    for x in drains:
+        box(cell, METAL1, x - 0.08, finger, x + 0.08, finger + 0.95)
+    box(cell, METAL1, sources[0] - 0.08, -0.95, sources[-1] + 0.08, -0.65)
+    box(cell, METAL1, drains[0] - 0.08, finger + 0.65, drains[-1] + 0.08, finger + 0.95)
+    xs, xd = sources[len(sources) // 2], drains[len(drains) // 2]
+    square(cell, METAL1, xd, finger + 0.80, PAD)
+    square(cell, METAL1, xs, -0.80, PAD)
 
     # gate strap
-    for k in range(PAIR_FINGERS):
+    for k in range(fingers):
         x0 = 0.34 + k * pitch
-        box(cell, GATPOLY, x0, -1.85, x0 + PAIR_L, -0.18)
-    box(cell, GATPOLY, 0.34, -1.85, 0.34 + (PAIR_FINGERS - 1) * pitch + PAIR_L, -1.55)
-    xg = 0.34 + PAIR_L / 2
+        box(cell, GATPOLY, x0, -1.85, x0 + l, -0.18)
+    box(cell, GATPOLY, 0.34, -1.85, 0.34 + (fingers - 1) * pitch + l, -1.55)
+    xg = 0.34 + l / 2
     square(cell, CONT, xg, -1.70, 0.16)
     square(cell, METAL1, xg, -1.70, PAD)
 
-    return Part(name, cell, [Pin(gate, xg, -1.70), Pin(source, strips[2], -0.80),
-                             Pin(drain, strips[3], finger + 0.80)])
+    return Part(name, cell, [Pin(gate, xg, -1.70), Pin(source, xs, -0.80), Pin(drain, xd, finger + 0.80)])
 
 
-def mirror_unit(kit, name, drain, gate, source, l):
+def pair_unit(kit, name, drain, gate, source):
+    return fingered(kit, name, "nmos", PAIR_W, PAIR_L, PAIR_FINGERS, drain, gate, source)
+
+
+def mirror_unit(kit, name, drain, gate, source, w, l):
     """A pmos turned by 90 degrees, so that its length runs up the row:
     source strip at the bottom, drain at the top, gate tab on the right."""
-    w = MIRROR_UNIT
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(kit.cell("pmos", w=f"{w}u", l=f"{l}u", ng="1"),
                              origin=(w, 0), rotation=1.5707963267948966))
@@ -330,33 +345,37 @@ class Row:
 
 
 def resistor_rows(kit):
-    """The string, R1 and the source resistor in two rows of rhigh units. The
-    19 units of R1 and the source resistor are spread evenly through the 132
-    of the string, and each row has two dummies at each end."""
-    total = STRING_UNITS + R1_UNITS + RS_UNITS
+    """Both strings, R1 and the source resistor in rows of rhigh units. The
+    19 units of R1 and the source resistor are spread evenly through the 234
+    of the strings, and each row has two dummies at each end."""
+    string_total = sum(units for _, units in STRINGS)
     chain = R1_UNITS + RS_UNITS
+    total = string_total + chain
     chain_slots = {round((j + 0.5) * total / chain) for j in range(chain)}
     assert len(chain_slots) == chain
-    order, string_index, chain_index = [], 0, 0
+
+    string_order = [(prefix, k) for prefix, units in STRINGS for k in range(1, units + 1)]
+
+    order, strings, chain_index = [], iter(string_order), 0
     for slot in range(total):
         if slot in chain_slots:
             chain_index += 1
             order.append(("chain", chain_index))
         else:
-            string_index += 1
-            order.append(("string", string_index))
+            order.append(next(strings))
 
     chain_nodes = (["r1top"] + [f"r1_{k:02d}" for k in range(1, R1_UNITS)] + ["src"]
                    + [f"rs_{k}" for k in range(1, RS_UNITS)] + ["vss"])
 
     def ends(kind, index):
-        if kind == "string":
-            return f"s{index:03d}", ("vss" if index == 1 else f"s{index - 1:03d}")
-        return chain_nodes[index - 1], chain_nodes[index]
+        if kind == "chain":
+            return chain_nodes[index - 1], chain_nodes[index]
+        return f"{kind}{index:03d}", ("vss" if index == 1 else f"{kind}{index - 1:03d}")
 
-    half = (total + 1) // 2
+    per_row = -(-total // RES_ROWS)
     rows = []
-    for number, units in enumerate((order[:half], order[half:])):
+    for number in range(RES_ROWS):
+        units = order[number * per_row:(number + 1) * per_row]
         row = Row(f"resistors{number}")
         entries = [("dummy", 0)] * RES_DUMMIES + units + [("dummy", 0)] * RES_DUMMIES
         previous = None
@@ -417,35 +436,37 @@ def interdigitate(units):
     return half + middle + half[::-1]
 
 
-def mirror_row(kit):
-    row = Row("mirror", gap=1.2, well=True)
-    devices = [entry for entry in BIAS if entry[7] == "mirror"]
+def mirror_row(kit, group, with_bias=False):
+    row = Row(group, gap=1.2, well=True)
+    devices = [entry for entry in BIAS if entry[8] == group]
     lengths = {entry[3] for entry in devices}
-    assert len(lengths) == 1, "mirror units must share one length"
-    length = lengths.pop()
+    assert len(lengths) == 1, f"{group} units must share one length"
+    length, unit = lengths.pop(), UNIT_WIDTH[group]
     units = []
     for name, _, w, *_ in devices:
-        count = w / MIRROR_UNIT
-        assert abs(count - round(count)) < 1e-6, f"{name}: {w}u is no multiple of the mirror unit"
+        count = w / unit
+        assert abs(count - round(count)) < 1e-6, f"{name}: {w}u is no multiple of the {group} unit"
         units.append((name, round(count)))
-    nets = {entry[0]: entry[4:7] for entry in devices}
+    nets = {entry[0]: entry[5:8] for entry in devices}
 
-    # mirror units, ntaps at mid-height every four units
+    # units, ntaps at mid-height every four units
     serial = defaultdict(int)
     order = ["dummy"] + interdigitate(units) + ["dummy"]
     for position, name in enumerate(order):
         if position % 4 == 0:
-            row.add(tap(kit, f"mirror_ntap{position}", "ntap1", "vdd", dy=length / 2))
+            row.add(tap(kit, f"{group}_ntap{position}", "ntap1", "vdd", dy=length / 2))
         serial[name] += 1
         drain, gate, source = nets.get(name, ("vdd", "vdd", "vdd"))
-        label = f"mirror_dummy{serial[name]}" if name == "dummy" else f"{name}_u{serial[name]}"
-        row.add(mirror_unit(kit, label, drain, gate, source, length))
-    row.add(tap(kit, "mirror_ntap_end", "ntap1", "vdd", dy=length / 2))
+        label = f"{group}_dummy{serial[name]}" if name == "dummy" else f"{name}_u{serial[name]}"
+        row.add(mirror_unit(kit, label, drain, gate, source, unit, length))
+    row.add(tap(kit, f"{group}_ntap_end", "ntap1", "vdd", dy=length / 2))
+    if not with_bias:
+        return row
 
     # single-finger pmos
     # A long device gets ntaps above it every 16 um to hold the 20 um
     # latch-up distance (LU.a) along its whole length.
-    for name, kind, w, l, drain, gate, source, where in BIAS:
+    for name, kind, w, l, fingers, drain, gate, source, where in BIAS:
         if where != "bias_p":
             continue
         part = row.add(mos(kit, name, kind, w, l, drain, gate, source))
@@ -464,13 +485,13 @@ def bias_rows(kit, width):
     many rows of at most width as they need."""
     rows = [Row("bias0", gap=1.0)]
     rows[0].add(tap(kit, "bias_ptap", "ptap1", "vss"))
-    for name, kind, w, l, drain, gate, source, where in BIAS:
+    for name, kind, w, l, fingers, drain, gate, source, where in BIAS:
         if where != "bias_n":
             continue
         if kind == "cmim":
             part = capacitor(kit, name, drain, gate, w, l)
-        elif kind == "rhigh":
-            part = resistor(kit, name, drain, gate, w, l)
+        elif fingers > 1:
+            part = fingered(kit, name, kind, w, l, fingers, drain, gate, source)
         else:
             part = mos(kit, name, kind, w, l, drain, gate, source)
         if rows[-1].x + part.width + 3.0 > width:
@@ -606,7 +627,8 @@ def build(kit, top):
     # stack, bottom up
     resistors = resistor_rows(kit)
     width = max(row.right() for row in resistors)
-    rows = resistors + pair_rows(kit) + bias_rows(kit, width) + [mirror_row(kit)]
+    rows = (resistors + pair_rows(kit) + bias_rows(kit, width)
+            + [mirror_row(kit, "cascode"), mirror_row(kit, "mirror", with_bias=True)])
     stack = [(row, Channel(row.name)) for row in rows]
     cold, hot = Channel("cold"), Channel("hot")
     stack += [(cold_n, cold), (cold_p, None), (hot_p, hot), (hot_n, None)]

@@ -92,7 +92,7 @@ def selected(slots, code, output):
 @pytest.mark.parametrize("code", range(16))
 def test_cold_code_selects_its_tap(code):
     slots = core.decoder("c", ["tc0", "tc1", "tc2", "tc3"], core.COLD_TAPS, "tap_cold")
-    assert selected(slots, code, "tap_cold") == f"s{117 + code:03d}"
+    assert selected(slots, code, "tap_cold") == f"c{117 + code:03d}"
 
 
 def test_decoder_device_count():
@@ -102,8 +102,8 @@ def test_decoder_device_count():
 
 def test_hot_code_zero_is_the_top_tap():
     slots = core.decoder("c", ["tc0", "tc1", "tc2", "tc3"], core.HOT_TAPS, "tap_hot")
-    assert selected(slots, 0, "tap_hot") == "s102"
-    assert selected(slots, 15, "tap_hot") == "s087"
+    assert selected(slots, 0, "tap_hot") == "h102"
+    assert selected(slots, 15, "tap_hot") == "h087"
 
 
 # ------------------------------------------------------------------------------
@@ -120,11 +120,14 @@ def resistor_rows(tmp_path_factory):
 
 def test_resistor_units_and_dummies(resistor_rows):
     ends = [tuple(sorted(part.ends.values())) for row in resistor_rows for part in row.parts]
-    assert len(ends) == 151 + 2 * 2 * core.RES_DUMMIES
-    assert ends.count(("vss", "vss")) == 2 * 2 * core.RES_DUMMIES
-    string = [pair for pair in ends if any(re.fullmatch(r"s\d{3}", net) for net in pair)]
-    assert len(string) == 132
-    assert ("s131", "s132") in string and ("s001", "vss") in ends
+    dummies = core.RES_ROWS * 2 * core.RES_DUMMIES
+    assert len(ends) == 102 + 132 + 19 + dummies
+    assert ends.count(("vss", "vss")) == dummies
+    hot = [pair for pair in ends if any(re.fullmatch(r"h\d{3}", net) for net in pair)]
+    cold = [pair for pair in ends if any(re.fullmatch(r"c\d{3}", net) for net in pair)]
+    assert len(hot) == 102 and len(cold) == 132
+    assert ("h101", "h102") in hot and ("c131", "c132") in cold
+    assert ("h001", "vss") in ends and ("c001", "vss") in ends
 
 
 def test_r1_spread_through_the_string(resistor_rows):
@@ -132,7 +135,7 @@ def test_r1_spread_through_the_string(resistor_rows):
              if any(net.startswith(("r1", "rs")) or net == "src" for net in part.ends.values())]
     gaps = [b - a for a, b in zip(slots, slots[1:])]
     assert len(slots) == 19
-    assert max(gaps) <= 12 and min(gaps) >= 6
+    assert max(gaps) <= 19 and min(gaps) >= 9
 
 
 # ------------------------------------------------------------------------------
