@@ -64,12 +64,13 @@ PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 4.0, 6
 SWITCH_W, SWITCH_L           = 0.3, 0.13
 BUFFER_WN, BUFFER_WP         = 0.3, 0.6
 RES_W, RES_L                 = 2.0, 11.0
-STRINGS                      = [("h", 102), ("c", 132)]
+HOT_UNITS, COLD_UNITS        = 102, 132
+STRINGS                      = [("h", HOT_UNITS), ("c", COLD_UNITS)]
 R1_UNITS, RS_UNITS           = 13, 6
 RES_ROWS, RES_DUMMIES        = 3, 2
 
-HOT_TAPS  = [f"h{102 - k:03d}" for k in range(16)]
-COLD_TAPS = [f"c{117 + k:03d}" for k in range(16)]
+HOT_TAPS  = [f"h{HOT_UNITS - k:03d}" for k in range(16)]
+COLD_TAPS = [f"c{COLD_UNITS - 15 + k:03d}" for k in range(16)]
 
 # ------------------------------------------------------------------------------
 # Layers and rules

@@ -92,7 +92,7 @@ def selected(slots, code, output):
 @pytest.mark.parametrize("code", range(16))
 def test_cold_code_selects_its_tap(code):
     slots = core.decoder("c", ["tc0", "tc1", "tc2", "tc3"], core.COLD_TAPS, "tap_cold")
-    assert selected(slots, code, "tap_cold") == f"c{117 + code:03d}"
+    assert selected(slots, code, "tap_cold") == f"c{core.COLD_UNITS - 15 + code:03d}"
 
 
 def test_decoder_device_count():
@@ -102,8 +102,8 @@ def test_decoder_device_count():
 
 def test_hot_code_zero_is_the_top_tap():
     slots = core.decoder("c", ["tc0", "tc1", "tc2", "tc3"], core.HOT_TAPS, "tap_hot")
-    assert selected(slots, 0, "tap_hot") == "h102"
-    assert selected(slots, 15, "tap_hot") == "h087"
+    assert selected(slots, 0, "tap_hot") == f"h{core.HOT_UNITS:03d}"
+    assert selected(slots, 15, "tap_hot") == f"h{core.HOT_UNITS - 15:03d}"
 
 
 # ------------------------------------------------------------------------------
@@ -121,12 +121,12 @@ def resistor_rows(tmp_path_factory):
 def test_resistor_units_and_dummies(resistor_rows):
     ends = [tuple(sorted(part.ends.values())) for row in resistor_rows for part in row.parts]
     dummies = core.RES_ROWS * 2 * core.RES_DUMMIES
-    assert len(ends) == 102 + 132 + 19 + dummies
+    assert len(ends) == core.HOT_UNITS + core.COLD_UNITS + 19 + dummies
     assert ends.count(("vss", "vss")) == dummies
     hot = [pair for pair in ends if any(re.fullmatch(r"h\d{3}", net) for net in pair)]
     cold = [pair for pair in ends if any(re.fullmatch(r"c\d{3}", net) for net in pair)]
-    assert len(hot) == 102 and len(cold) == 132
-    assert ("h101", "h102") in hot and ("c131", "c132") in cold
+    assert len(hot) == core.HOT_UNITS and len(cold) == core.COLD_UNITS
+    assert ("h001", "h002") in hot and ("c001", "c002") in cold
     assert ("h001", "vss") in ends and ("c001", "vss") in ends
 
 
@@ -135,7 +135,8 @@ def test_r1_spread_through_the_string(resistor_rows):
              if any(net.startswith(("r1", "rs")) or net == "src" for net in part.ends.values())]
     gaps = [b - a for a, b in zip(slots, slots[1:])]
     assert len(slots) == 19
-    assert max(gaps) <= 19 and min(gaps) >= 9
+    spacing = (core.HOT_UNITS + core.COLD_UNITS + 19) / 19
+    assert max(gaps) <= spacing + 2 * core.RES_DUMMIES + 1 and min(gaps) >= spacing - 1
 
 
 # ------------------------------------------------------------------------------
