@@ -20,34 +20,40 @@ import gdstk
 # its fingers strapped. A cmim lists its top plate as drain and its bottom
 # plate as gate.
 
-UNIT_WIDTH = {"mirror": 2.0, "cascode": 3.5}
+UNIT_WIDTH = {"mirror": 2.0, "cascode": 2.0}
+HOT_UNITS, COLD_UNITS = 117, 150
+HOT_TOP, COLD_TOP = f"h{HOT_UNITS:03d}", f"c{COLD_UNITS:03d}"
 
 BIAS = [
     # name    type    w      l     ng  drain    gate     source  row
-    ("xm3",   "pmos", 14.0,  8.0,  2,  "pg",    "pg",    "vdd",  "mirror"),
+    ("xm3",   "pmos", 14.0,  8.0,  2,  "d3",    "pg",    "vdd",  "mirror"),
     ("xm4",   "pmos", 14.0,  8.0,  2,  "d4",    "pg",    "vdd",  "mirror"),
     ("xm5h",  "pmos", 14.0,  8.0,  2,  "dh",    "pg",    "vdd",  "mirror"),
     ("xm5c",  "pmos", 14.0,  8.0,  2,  "dc",    "pg",    "vdd",  "mirror"),
     ("xm6",   "pmos", 4.0,   8.0,  1,  "vcas",  "pg",    "vdd",  "mirror"),
     ("xm7",   "pmos", 4.0,   8.0,  1,  "nbias", "pg",    "vdd",  "mirror"),
+    ("xm8",   "pmos", 1.0,   8.0,  1,  "d8",    "pg",    "vdd",  "mirror"),
+    ("xp3",   "pmos", 28.0,  4.0,  4,  "pg",    "pcas",  "d3",   "cascode"),
     ("xp4",   "pmos", 28.0,  4.0,  4,  "dr1",   "pcas",  "d4",   "cascode"),
-    ("xp5h",  "pmos", 28.0,  4.0,  4,  "h102",  "pcas",  "dh",   "cascode"),
-    ("xp5c",  "pmos", 28.0,  4.0,  4,  "c132",  "pcas",  "dc",   "cascode"),
-    ("xpb",   "pmos", 1.0,   12.0, 1,  "pcas",  "pcas",  "vdd",  "bias_p"),
+    ("xp5h",  "pmos", 28.0,  4.0,  4,  HOT_TOP, "pcas",  "dh",   "cascode"),
+    ("xp5c",  "pmos", 28.0,  4.0,  4,  COLD_TOP, "pcas", "dc",   "cascode"),
+    ("xp8",   "pmos", 2.0,   4.0,  1,  "vcas1", "pcas",  "d8",   "cascode"),
+    ("xpb",   "pmos", 1.7,   12.0, 1,  "pcas",  "pcas",  "vdd",  "bias_p"),
     ("xpu",   "pmos", 0.15,  40.0, 1,  "sense", "vss",   "vdd",  "bias_p"),
-    ("xc1",   "nmos", 10.0,  2.0,  1,  "dr1",   "vcas",  "c1",   "bias_n"),
-    ("xc2",   "nmos", 40.0,  2.0,  4,  "pg",    "vcas",  "c2",   "bias_n"),
-    ("xsf",   "nmos", 1.0,   0.5,  1,  "vdd",   "dr1",   "ng",   "bias_n"),
+    ("xc1",   "nmos", 20.0,  2.0,  2,  "dr1",   "vcas1", "c1",   "bias_n"),
+    ("xc2",   "nmos", 20.0,  2.0,  2,  "pg",    "vcas",  "c2",   "bias_n"),
+    ("xsf",   "nmos", 2.0,   0.13, 1,  "vdd",   "dr1",   "ng",   "bias_n"),
     ("xsk",   "nmos", 36.0,  6.0,  6,  "ng",    "nbias", "vss",  "bias_n"),
     ("xcb",   "nmos", 0.75,  20.0, 1,  "vcas",  "vcas",  "src",  "bias_n"),
+    ("xcb1",  "nmos", 16.0,  2.0,  2,  "vcas1", "vcas1", "c2",   "bias_n"),
     ("xsb",   "nmos", 6.0,   6.0,  1,  "pcas",  "nbias", "vss",  "bias_n"),
     ("xnb",   "nmos", 6.0,   6.0,  1,  "nbias", "nbias", "vss",  "bias_n"),
-    ("xsn",   "nmos", 1.0,   1.0,  1,  "sense", "vcas",  "vss",  "bias_n"),
-    ("xinj",  "nmos", 1.0,   0.13, 1,  "pg",    "sense", "ng",   "bias_n"),
+    ("xsn",   "nmos", 12.0,  6.0,  2,  "sense", "nbias", "vss",  "bias_n"),
+    ("xinj",  "nmos", 0.15,  10.0, 1,  "pg",    "sense", "dr1",  "bias_n"),
     ("xcd1",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
     ("xcd2",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
-    ("xcd3",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
-    ("xcd4",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
+    ("xcpc",  "cmim", 26.0,  26.0, 1,  "pcas",  "vss",   None,   "bias_n"),
+    ("xcpg",  "cmim", 26.0,  26.0, 1,  "pg",    "vdd",   None,   "bias_n"),
 ] + [
     (f"xpd_{pin}", "nmos", 1.0, 12.0, 1, pin, "nbias", "vss", "bias_n")
     for pin in ("tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3")
@@ -60,11 +66,10 @@ BIAS = [
 PORTS = ["vdd", "vss", "tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3",
          "tap_cold", "tap_hot", "nbias"]
 
-PAIR_W, PAIR_L, PAIR_FINGERS = 48.0, 4.0, 6
+PAIR_W, PAIR_L, PAIR_FINGERS = 64.0, 4.0, 8
 SWITCH_W, SWITCH_L           = 0.3, 0.13
 BUFFER_WN, BUFFER_WP         = 0.3, 0.6
 RES_W, RES_L                 = 2.0, 11.0
-HOT_UNITS, COLD_UNITS        = 102, 132
 STRINGS                      = [("h", HOT_UNITS), ("c", COLD_UNITS)]
 R1_UNITS, RS_UNITS           = 13, 6
 RES_ROWS, RES_DUMMIES        = 3, 2
@@ -257,7 +262,7 @@ def mirror_unit(kit, name, drain, gate, source, w, l):
     box(cell, GATPOLY, w, y_mid - 0.22, w + 0.44, y_mid + 0.22)
     square(cell, CONT, w + 0.28, y_mid, 0.16)
     square(cell, METAL1, w + 0.28, y_mid, PAD)
-    xs, xd = 0.2, w - 0.3
+    xs, xd = 0.2, w - 0.25
     square(cell, METAL1, xs, 0.15, PAD)
     square(cell, METAL1, xd, l + 0.53, PAD)
     return Part(name, cell, [Pin(source, xs, 0.15), Pin(drain, xd, l + 0.53), Pin(gate, w + 0.28, y_mid)])
@@ -443,9 +448,11 @@ def mirror_row(kit, group, with_bias=False):
     lengths = {entry[3] for entry in devices}
     assert len(lengths) == 1, f"{group} units must share one length"
     length, unit = lengths.pop(), UNIT_WIDTH[group]
-    units = []
+    # A device narrower than the unit is one unit of its own width.
+    units, width = [], {}
     for name, _, w, *_ in devices:
-        count = w / unit
+        width[name] = min(w, unit)
+        count = w / width[name]
         assert abs(count - round(count)) < 1e-6, f"{name}: {w}u is no multiple of the {group} unit"
         units.append((name, round(count)))
     nets = {entry[0]: entry[5:8] for entry in devices}
@@ -459,7 +466,7 @@ def mirror_row(kit, group, with_bias=False):
         serial[name] += 1
         drain, gate, source = nets.get(name, ("vdd", "vdd", "vdd"))
         label = f"{group}_dummy{serial[name]}" if name == "dummy" else f"{name}_u{serial[name]}"
-        row.add(mirror_unit(kit, label, drain, gate, source, unit, length))
+        row.add(mirror_unit(kit, label, drain, gate, source, width.get(name, unit), length))
     row.add(tap(kit, f"{group}_ntap_end", "ntap1", "vdd", dy=length / 2))
     if not with_bias:
         return row
