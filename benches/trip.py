@@ -30,8 +30,8 @@ OUTSIDE_SPAN = 30.0     # fine sweep from the flip point back towards the window
 ROUNDS = 3              # coarse restarts after a coarse sweep that stopped mid-branch
 SUPPLY_STEPS = 6        # DC continuation from 1.2 V to the row's supply
 
-STEP_COLD = 1 / 125     # one rhigh unit at tap s125
-STEP_HOT = 1 / 94       # one rhigh unit at tap s094
+STEP_COLD = 1 / 143     # one rhigh unit at mid-scale, c143
+STEP_HOT = 1 / 109      # one rhigh unit at mid-scale, h109
 MID = (8, 8)
 UNTRIMMED_CORNER = "tt"  # the untrimmed rows read the typical corner at 1.2 V alone
 
