@@ -54,16 +54,18 @@ cw_vref  vref  0 30f
 * Inputs
 * ------------------------------------------------------------------------------
 
-* window: high 20-35 us and 37-75 us, three 3 us pulses from 80 us, high from
-* 95 us. supply_ok, hot_bias and cold_bias each drop for 0.2 us at 45, 60 and
-* 105 us. Each swings with the supply and reaches its pin through 2 kOhm.
+* window: high 20-40 us and 42-100 us, three 5.5 us pulses from 105 us with
+* 0.3 us gaps, high from 127 us. A pulse is as long as the window pulse of a
+* slow core tail at power-up and 86 C (design review, R5.1). supply_ok,
+* hot_bias and cold_bias each drop for 0.2 us at 60, 80 and 145 us. Each swings
+* with the supply and reaches its pin through 2 kOhm.
 .param h = 1
-vwin  win_src  0 pwl(0 0 20u 0 20.01u {h} 35u {h} 35.01u 0 37u 0 37.01u {h} 75u {h}
-+ 75.01u 0 80u 0 80.01u {h} 83u {h} 83.01u 0 83.3u 0 83.31u {h} 86.3u {h} 86.31u 0
-+ 86.6u 0 86.61u {h} 89.6u {h} 89.61u 0 95u 0 95.01u {h})
-vsok  sok_src  0 pwl(0 {h} 45u {h} 45.01u 0 45.2u 0 45.21u {h})
-vhot  hot_src  0 pwl(0 {h} 60u {h} 60.01u 0 60.2u 0 60.21u {h})
-vcold cold_src 0 pwl(0 {h} 105u {h} 105.01u 0 105.2u 0 105.21u {h})
+vwin  win_src  0 pwl(0 0 20u 0 20.01u {h} 40u {h} 40.01u 0 42u 0 42.01u {h} 100u {h}
++ 100.01u 0 105u 0 105.01u {h} 110.5u {h} 110.51u 0 110.8u 0 110.81u {h} 116.3u {h} 116.31u 0
++ 116.6u 0 116.61u {h} 122.1u {h} 122.11u 0 127u 0 127.01u {h})
+vsok  sok_src  0 pwl(0 {h} 60u {h} 60.01u 0 60.2u 0 60.21u {h})
+vhot  hot_src  0 pwl(0 {h} 80u {h} 80.01u 0 80.2u 0 80.21u {h})
+vcold cold_src 0 pwl(0 {h} 145u {h} 145.01u 0 145.2u 0 145.21u {h})
 bwin  win_drv  0 v = v(vdd) * v(win_src)
 bsok  sok_drv  0 v = v(vdd) * v(sok_src)
 bhot  hot_drv  0 v = v(vdd) * v(hot_src)
@@ -83,7 +85,7 @@ save v(vdd) v(window) v(supply_ok) v(hot_bias) v(cold_bias) v(flag) v(vdiv) v(vr
 + v(sok_out) v(xdut.lv_ok) i(vrdy) i(vsink)
 
 * operation at the corner's supply, all nodes from 0 V
-tran 10n 120u 0 100n uic
+tran 10n 165u 0 100n uic
 meas tran vdd_level find v(vdd) at=10u
 let half = vdd_level / 2
 let tenth = vdd_level / 10
@@ -94,9 +96,9 @@ meas tran t_rise3 when v(flag)=$&half rise=3
 meas tran t_rise4 when v(flag)=$&half rise=4
 meas tran t_rise6 when v(flag)=$&half rise=6
 let delay_us = 1e6 * (t_rise1 - 20u)
-let restart_supply_us = 1e6 * (t_rise3 - 45.2u)
-let restart_hot_us = 1e6 * (t_rise4 - 60.2u)
-let restart_cold_us = 1e6 * (t_rise6 - 105.2u)
+let restart_supply_us = 1e6 * (t_rise3 - 60.2u)
+let restart_hot_us = 1e6 * (t_rise4 - 80.2u)
+let restart_cold_us = 1e6 * (t_rise6 - 145.2u)
 let restart_err = max(abs(restart_supply_us - delay_us), abs(restart_hot_us - delay_us))
 let restart_err = max(restart_err, abs(restart_cold_us - delay_us))
 let restart_err_us = restart_err
@@ -106,27 +108,27 @@ meas tran t_fall_window when v(flag)=$&half fall=1
 meas tran t_fall_supply when v(flag)=$&half fall=2
 meas tran t_fall_hot when v(flag)=$&half fall=3
 meas tran t_fall_cold when v(flag)=$&half fall=5
-let fall_window = t_fall_window - 35u
-let fall_supply = t_fall_supply - 45u
-let fall_hot = t_fall_hot - 60u
-let fall_cold = t_fall_cold - 105u
+let fall_window = t_fall_window - 40u
+let fall_supply = t_fall_supply - 60u
+let fall_hot = t_fall_hot - 80u
+let fall_cold = t_fall_cold - 145u
 let t_reset_ns = 1e9 * max(max(fall_window, fall_supply), max(fall_hot, fall_cold))
 
 * short pulses never reach the flag
-meas tran flag_pulse_max max v(flag) from=76u to=95u
+meas tran flag_pulse_max max v(flag) from=101u to=126u
 let pulse_ok = flag_pulse_max lt tenth
 
 * levels, current and sink
-meas tran flag_high_v min v(flag) from=70u to=74u
-meas tran flag_low_v max v(flag) from=90u to=94u
-meas tran vdiv_level avg v(vdiv) from=70u to=74u
+meas tran flag_high_v min v(flag) from=96u to=99u
+meas tran flag_low_v max v(flag) from=123u to=126u
+meas tran vdiv_level avg v(vdiv) from=96u to=99u
 let vdiv_ratio = vdiv_level / vdd_level
-meas tran idd_high avg i(vrdy) from=70u to=74u
-meas tran idd_low avg i(vrdy) from=90u to=94u
+meas tran idd_high avg i(vrdy) from=96u to=99u
+meas tran idd_low avg i(vrdy) from=123u to=126u
 let idd_ua = 1e6 * max(abs(idd_high), abs(idd_low))
-meas tran sink avg i(vsink) from=70u to=74u
+meas tran sink avg i(vsink) from=96u to=99u
 let sink_na = 1e9 * sink
-meas tran vref_pin avg v(vref) from=70u to=74u
+meas tran vref_pin avg v(vref) from=96u to=99u
 let vref_drop_mv = 1e3 * (0.5 - vref_pin)
 
 echo "delay_us = $&delay_us"
@@ -141,6 +143,8 @@ echo "sink_na = $&sink_na"
 echo "vref_drop_mv = $&vref_drop_mv"
 set vdd_level = "$&vdd_level"
 set ratio = "$&vdiv_ratio"
+set half_level = "$&half"
+set delay_own = "$&delay_us"
 
 * supply thresholds, vdd ramped at 100 uV/us from 1.0 to 1.1 V and back,
 * which reads about 0.2 mV of comparator lag into each
@@ -174,6 +178,36 @@ let release_margin_v = $vdd_fall_worst - lockout_release_v
 echo "lockout_release_v = $&lockout_release_v"
 echo "flag_locked_max_v = $&flag_locked_max_v"
 echo "release_margin_v = $&release_margin_v"
+
+* Delay over temperature, at both ends of the range and at 27 C, with the
+* window rising at 20 us as in the first run. The run's own temperature is
+* the fourth point.
+alter @vsup[pwl] = [ 0 $vdd_level 1 $vdd_level ]
+alter @vwin[pwl] = [ 0 0 20u 0 20.01u 1 ]
+option temp=-40
+tran 10n 35u 0 100n uic
+meas tran t_flag_cold when v(flag)=$half_level rise=1
+let delay_cold_us = 1e6 * (t_flag_cold - 20u)
+set delay_cold = "$&delay_cold_us"
+
+option temp=27
+tran 10n 35u 0 100n uic
+meas tran t_flag_room when v(flag)=$half_level rise=1
+let delay_room_us = 1e6 * (t_flag_room - 20u)
+set delay_room = "$&delay_room_us"
+
+option temp=125
+tran 10n 35u 0 100n uic
+meas tran t_flag_hot when v(flag)=$half_level rise=1
+let delay_hot_us = 1e6 * (t_flag_hot - 20u)
+
+let delay_min_us = min(min($delay_cold, $delay_room), min(delay_hot_us, $delay_own))
+let delay_max_us = max(max($delay_cold, $delay_room), max(delay_hot_us, $delay_own))
+echo "delay_cold_us = $delay_cold"
+echo "delay_room_us = $delay_room"
+echo "delay_hot_us = $&delay_hot_us"
+echo "delay_min_us = $&delay_min_us"
+echo "delay_max_us = $&delay_max_us"
 .endc
 
 .end

@@ -9,6 +9,7 @@
 * ------------------------------------------------------------------------------
 
 * 21 rhigh units, 10 below vdiv, k = 0.476
+* t07, at 14/21 of vdd, is also the delay's threshold.
 * Each unit is 0.5u x 150u (75 um2, 0.58 % a unit from the kit's 5 % um), so k
 * has 0.13 % sigma and supply_ok rises below 1.08 V with VREF 1 % high at
 * 3 sigma.
@@ -49,8 +50,8 @@ xsink  vref  nbias  vss  vss  sg13_lv_nmos  w=2.5u  l=12u  $ nbias copy, 178 nA/
 * current. No comparator is involved, so the flag is held low at any ramp rate
 * below the supply at which the comparators have headroom. The sink follows
 * nbias, which is largest where the PMOS threshold is smallest (ff, 125 C).
-xplv   lv     vref   vdd    vdd  sg13_lv_pmos  w=0.15u  l=2u  $ IC 3.5 at 59 nA, VGS near -0.46 V (sizing tables, section 3), releases at 0.94 V tt, 0.99 V slow, 0.89 V fast (ready bench)
-xnlv   lv     nbias  vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ nbias copy, 59 nA at tt and 27 C, IC 0.25 (sizing tables, section 4)
+xplv   lv     vref   vdd    vdd  sg13_lv_pmos  w=0.15u  l=2u   $ VGS near -0.46 V (sizing tables, section 3), releases at 0.92 V tt, 0.99 V slow and cross, 0.83 V fast (ready bench); 0.2u stopped the slow power-up on vref
+xnlv   lv     nbias  vss    vss  sg13_lv_nmos  w=2.5u   l=16u  $ nbias copy at half the W/L of xntail, moves the cross release from 1.038 to 0.989 V, 34 mV under the worst falling supply threshold (ready bench)
 
 * two minimum inverters square the slow lv edge
 xplv1  lv_b   lv     vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u
@@ -89,38 +90,54 @@ xnc2  enable  en_b2    vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xpe   enable_b  enable  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.3u
 xne   enable_b  enable  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
-* ramp driver, 1.9 MOhm needs no strength
-xpen3  ramp_drive  enable_b  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.3u
-xnen3  ramp_drive  enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
+* ramp driver
+xpen3  ramp_drive  enable_b  vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u   $ on resistance far below the 1.1 MOhm ramp resistor
+xnen3  ramp_drive  enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  $ gate size, the ramp is also cleared by xrst
 
 * ------------------------------------------------------------------------------
 * Ramp
 * ------------------------------------------------------------------------------
 
-* 1.9 MOhm and 2.0 pF
-* The delay is 4.7 us tt, 5.2 us slow and 4.0 us fast with 1.8 pF and
-* 5.7, 6.2 and 4.7 us with 2.2 pF. 2.0 pF gives 5.2 us at tt (ready bench),
-* keeps fast above 4 us and leaves the slow corner room in the 20 us start-up.
-xrc1  ramp_drive  rc1     vss  rhigh  w=0.5u  l=200u
-xrc2  rc1         rc2     vss  rhigh  w=0.5u  l=200u
-xrc3  rc2         charge  vss  rhigh  w=0.5u  l=200u
-xcap  charge  vss  cap_cmim  w=36.2u  l=36.2u
+* rppd and MIM, 1.1 MOhm and 5.9 pF
+* rppd spreads 234 to 286 ohm/sq with about +170 ppm/K and the MIM 0.9 to 1.1
+* times, so the RC spans about 0.80 to 1.23 times typical over the corners and
+* -40 to 125 C. An rhigh RC spanned about three times (2.70 to 8.38 us).
+xrc01  ramp_drive  rc01    vss  rppd  w=0.5u  l=212u  $ 424 sq, 110 kOhm a unit at typical
+xrc02  rc01        rc02    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc03  rc02        rc03    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc04  rc03        rc04    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc05  rc04        rc05    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc06  rc05        rc06    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc07  rc06        rc07    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc08  rc07        rc08    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc09  rc08        rc09    vss  rppd  w=0.5u  l=212u  $ as xrc01
+xrc10  rc09        charge  vss  rppd  w=0.5u  l=212u  $ as xrc01
+xcap1  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ 1.97 pF, three give the 7.5 us aimed for at tt
+xcap2  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ as xcap1
+xcap3  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ as xcap1
 
-xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  $ inv_x1's NMOS, 190 ps into 50 fF (sizing tables, section 7), scales to about 8 ns on 2.0 pF
+xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  $ a 0.2 us drop restarts the delay within 0.06 us (ready bench, every corner), leaks 6.7 nA at ff and 125 C (sizing tables, section 6), 2 % of the charging current
 
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
 
-* busy falls once the PMOS current drops below the sink, at vdd - |vgs|.
-* A minimum-length PMOS is used for its wide threshold spread, which offsets
-* the RC spread. w=0.45u holds the mismatch near 10 mV (9.1 mV from the PMOS
-* A_VT of the sizing tables, section 8).
-xpdet  busy   charge  vdd    vdd  sg13_lv_pmos  w=0.45u  l=0.13u  $ VT -0.34 V ff to -0.49 V ss at 0.13u, against -0.29 to -0.39 V at 20u (sizing tables, section 5)
+* charge against t07 of the divider, 14/21 of vdd, so the delay is RC ln 3
+* at any supply
+xnda   dmir   charge  dtail  vss  sg13_lv_nmos  w=2u    l=4u   $ 1.95 mV pair sigma (sizing tables, section 8), 0.04 us of delay a sigma
+xndb   dout   t07     dtail  vss  sg13_lv_nmos  w=2u    l=4u   $ as xnda
+xpma   dmir   dmir    vdd    vdd  sg13_lv_pmos  w=1u    l=4u   $ 1.1 mV a device (sizing tables, section 8)
+xpmb   dout   dmir    vdd    vdd  sg13_lv_pmos  w=1u    l=4u   $ as xpma
+xntail dtail  nbias   vss    vss  sg13_lv_nmos  w=2.5u  l=8u   $ nbias copy, 59 nA at tt and 27 C, IC 0.25 (sizing tables, section 4)
 
-xndet  busy   charge  sense  vss  sg13_lv_nmos  w=0.3u   l=0.13u  $ 0.13u leaks least, 26 pA/um at tt and 27 C (sizing tables, section 6), so busy holds high at power-up
+* dout is held low while the ramp is cleared, because the pair's tail node
+* takes about 1 us to follow charge down at slow, and a done latch set in that
+* time skips the delay
+xnclr  dout   enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  $ 2 nA off at ff and 125 C (sizing tables, section 6), against the tail current mirrored into dout
 
-xnlim  sense  nbias   vss    vss  sg13_lv_nmos  w=2.5u   l=8u  $ nbias copy as xnlv, sets the busy fall
+* busy is high while charge is below t07
+xpdet  busy   dout    vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u   $ gate size, beats xnlim by far with dout low
+xnlim  busy   nbias   vss    vss  sg13_lv_nmos  w=2.5u  l=8u    $ as xntail, pulls busy down once xpdet is off
 
 * minimum inverter, squares the slow busy edge
 xpdone  ramp_done  busy  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.3u
@@ -128,9 +145,8 @@ xndone  ramp_done  busy  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * done latch, set by ramp_done and cleared by enable_b
 * Two cross-coupled nor2 with PMOS stacks at twice the inverter width.
-* A 0.24 V supply step up leaves charge below the new vdd for a few us, and at
-* ff the detector then reads busy again. The latch holds done until an input
-* of the flag gate falls.
+* The latch holds done through supply steps until an input of the flag gate
+* falls.
 xpl1  lat1    enable_b   vdd    vdd  sg13_lv_pmos  w=1u    l=0.3u
 xpl2  done    done_n     lat1   vdd  sg13_lv_pmos  w=1u    l=0.3u
 xnl1  done    enable_b   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u

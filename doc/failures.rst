@@ -222,7 +222,7 @@ comp --corner tt --at temp=80``), and d_cold stays 3.1 mV (3.08 mV at
 
 Mirrors narrower than the core's unit copied the bias with a ratio that moved
 7 times between slow and fast, because of the narrow-width threshold shift in
-the kit's model. The delay is now an rhigh RC, and the sink widths come from
+the kit's model. The delay is now an RC, and the sink widths come from
 simulation.
 
 3.2 Flag rose at power-up
@@ -232,12 +232,48 @@ The detector's 1 um NMOS leaked at zero gate voltage and beat the weak PMOS
 while vdd was about 0.26 V, so the flag reached 0.28 V at fast and 125 C. A
 minimum-length NMOS, which has the lowest off current, holds it under 0.06 V.
 
-3.3 Delay spread of 2 times
----------------------------
+3.3 Delay spread of 3 times over the passive corners
+----------------------------------------------------
 
 The first RC version used a long-channel detector, whose sink grew 15 times
 from slow to fast. A minimum-length PMOS detector, whose threshold spread
-offsets the RC spread, brought the spread to 1.35 times.
+offsets the RC spread, brought the spread to 1.35 times at tt, slow and fast.
+The offset only held where slow devices came with slow passives. At the range
+crossings the delay spanned 2.70 us (ss devices, bcs passives) to 8.38 us (ff
+devices, wcs passives), and a short window pulse reached the flag at ss with
+bcs passives (R4.8). An rhigh RC alone spreads about three times, 2.04 times
+from bcs to wcs and 1.46 times more from -40 to 125 C (R5.4).
+
+The ramp is now 1.1 MOhm of rppd (ten units of 0.5 um x 212 um) into 5.9 pF of
+MIM, and a differential pair compares it with the divider tap at 14/21 of
+vdd, so the delay is RC ln 3 at any supply. rppd spreads 234 to 286 ohm/sq
+with a small positive temperature coefficient, and the MIM 0.9 to 1.1 times,
+so the RC spans about 1.5 times over every corner and temperature. The pair's
+offset (1.95 mV sigma) moves the delay by about 0.04 us.
+
+A first cut with eight 210 um units and 7.9 pF gave 7.83 us at tt, 9.47 us at
+slow and 6.38 us at cross. The capacitor was cut to three MIM units and the
+resistor lengthened to centre the range between 6 and 9 us. The next table
+gives the delay of the ready bench, at the corner's own temperature and as
+the shortest and longest of -40, 27 and 125 C in the same run.
+
+=======  ==================  =======  =======
+Corner   Own temperature     Min      Max
+=======  ==================  =======  =======
+tt       7.48 us             7.48 us  7.59 us
+slow     9.05 us             9.05 us  9.07 us
+fast     6.14 us             6.01 us  6.14 us
+cross    6.09 us             6.02 us  6.09 us
+ff_wcs   9.18 us             9.05 us  9.18 us
+ss_bcs   6.05 us             6.02 us  6.09 us
+=======  ==================  =======  =======
+
+The whole span is 6.01 to 9.18 us. The longest value leaves 1.8 us under the
+11 us that the start-up allows. The shortest clears the window pulses of the
+power-up runs made with the landed core (0.83 us at slow and 74 C, 0.71 us
+at cross and 86 C), and the 5.5 us tail of R5.1. The ratio of 1.53 is set by
+the kit's rppd and MIM corners, so no centring puts both ends inside 6 to
+9 us.
 
 3.4 XOR leaked 82 nA at fast and 125 C
 --------------------------------------
@@ -254,6 +290,56 @@ ready block gates the flag with window, supply_ok and its delay only, and
 window and supply_ok can both be high for a moment while the core current
 rises. The low-voltage lock-out and bias-good inputs of R3.2 and R3.7 are
 the fix, and the reworked ready block that has them is not landed yet.
+
+3.6 A short drop skipped the delay at slow
+------------------------------------------
+
+With the differential detector, each 0.2 us drop of supply_ok, hot_bias or
+cold_bias at the slow corner let the flag rise again 8 ns after the input
+returned instead of after the delay (restart error 9.46 us, ready bench,
+slow). The pair's tail node carries about 8 um2 of gate on each side and takes
+about 1 us to follow charge down on the tail current of the slow corner, so
+the detector still read the ramp as done, and the latch was set again as
+soon as enable rose. A small NMOS now holds the detector output low while
+enable is low. The restart error is 0.014 to 0.053 us at every corner and
+crossing.
+
+3.7 Lock-out released above the falling supply threshold at cross
+-----------------------------------------------------------------
+
+At the cross corner the lock-out released at 1.038 V, 15 mV above the worst
+falling supply_ok threshold of 1.023 V (release_margin_v -0.015 V, ready
+bench, cross). bcs passives raise the core current and with it the nbias
+copy that loads the lock-out PMOS, so its VSG grows. Two attempts widened the
+PMOS. At 0.3 um it released at 0.937 V at cross, and at 0.2 um at 0.989 V,
+but with 0.2 um the trim transient of the power-up bench at slow stopped
+with a timestep too small on vref at 7.37 us (power-up bench, slow,
+temp=86), the open cause of section 4.8, while the same run at 0.15 um
+passed. The PMOS is back at 0.15 um and its NMOS load is twice as long
+(2.5 um x 16 um), which halves the current. The next table gives the
+release and its margin below the worst falling threshold.
+
+=======  =======  =======
+Corner   Release  Margin
+=======  =======  =======
+tt       0.916 V  0.109 V
+slow     0.988 V  0.038 V
+fast     0.829 V  0.197 V
+cross    0.989 V  0.034 V
+ff_wcs   0.802 V  0.227 V
+ss_bcs   1.007 V  0.018 V
+=======  =======  =======
+
+3.8 Flag valid late at slow and 74 C with the landed core (open)
+----------------------------------------------------------------
+
+With the rppd delay the power-up at slow and 74 C gives t_valid 23.3 us
+against 20 us (power-up bench, slow, temp=74). The landed core's hot tap
+overshoots, hot_ok stays high until 14.2 us (R5.1), and the flag follows
+9.06 us later. The budget of 5 us for the core's settling and at most 11 us
+for the delay needs the revised core. At cross and 86 C the landed core holds
+the hot tap at 0.495 V, inside the window, so the flag rises at 29.9 us and
+the run fails the same way with the earlier rhigh ready block (R4.2).
 
 4. Benches
 ==========
