@@ -10,8 +10,9 @@ block bench (``make core``, which runs ``benches/core.sp`` at tt, slow and
 fast), power-up and trip runs with ``signoff sim`` at the corner named in the
 note, and scratch decks of the beta multiplier alone that were not kept. The
 figures of sections 2 and 3 come from the block benches ``benches/comp.sp``,
-``benches/ready.sp`` and ``benches/xor.sp`` with ``signoff sim`` at tt, slow
-and fast, and from the table run ``make tables``.
+``benches/ready.sp`` and ``benches/xor.sp`` with ``signoff sim`` at tt, slow,
+fast and cross and at the range crossings, from whole-circuit runs at the
+corner named in the note, and from the table run ``make tables``.
 
 1. Core
 =======
@@ -265,15 +266,16 @@ slow     9.05 us             9.05 us  9.07 us
 fast     6.14 us             6.01 us  6.14 us
 cross    6.09 us             6.02 us  6.09 us
 ff_wcs   9.18 us             9.05 us  9.18 us
-ss_bcs   6.05 us             6.02 us  6.09 us
+ss_bcs   6.04 us             6.02 us  6.09 us
 =======  ==================  =======  =======
 
 The whole span is 6.01 to 9.18 us. The longest value leaves 1.8 us under the
 11 us that the start-up allows. The shortest clears the window pulses of the
-power-up runs made with the landed core (0.83 us at slow and 74 C, 0.71 us
-at cross and 86 C), and the 5.5 us tail of R5.1. The ratio of 1.53 is set by
-the kit's rppd and MIM corners, so no centring puts both ends inside 6 to
-9 us.
+power-up runs made with the landed core (0.83 us at slow and 74 C, 0.78 us
+at slow and 86 C, 0.71 us at cross and 86 C) and the 5.5 us tail of R5.1. The
+ready bench sends three 5.5 us window pulses, and none reaches the flag at
+any corner or crossing. The ratio of 1.53 is set by the kit's rppd and MIM
+corners, so no centring puts both ends inside 6 to 9 us.
 
 3.4 XOR leaked 82 nA at fast and 125 C
 --------------------------------------
@@ -281,15 +283,16 @@ the kit's rppd and MIM corners, so no centring puts both ends inside 6 to
 Minimum-length PMOS devices leaked. PMOS at 0.3 um and narrower devices bring
 it to 10 nA.
 
-3.5 Flag rises at power-up next to the cold trip (open)
-------------------------------------------------------
+3.5 Flag rises at power-up next to the cold trip
+------------------------------------------------
 
 At the slow corner and -16 C the flag reached 1.11 V before the circuit was
 valid at 13.6 us (``signoff sim`` of the power-up bench, slow, temp=-16). The
 ready block gates the flag with window, supply_ok and its delay only, and
 window and supply_ok can both be high for a moment while the core current
 rises. The low-voltage lock-out and bias-good inputs of R3.2 and R3.7 are
-the fix, and the reworked ready block that has them is not landed yet.
+the fix. With them and the rppd delay the flag stays under 0.034 V and the
+circuit is valid at 11.0 us in the same run.
 
 3.6 A short drop skipped the delay at slow
 ------------------------------------------
@@ -301,7 +304,7 @@ slow). The pair's tail node carries about 8 um2 of gate on each side and takes
 about 1 us to follow charge down on the tail current of the slow corner, so
 the detector still read the ramp as done, and the latch was set again as
 soon as enable rose. A small NMOS now holds the detector output low while
-enable is low. The restart error is 0.014 to 0.053 us at every corner and
+enable is low. The restart error is 0.017 to 0.051 us at every corner and
 crossing.
 
 3.7 Lock-out released above the falling supply threshold at cross
