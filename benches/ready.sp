@@ -157,7 +157,8 @@ meas tran vdd_fall find v(vdd) when v(sok_out)=0.5 fall=1 from=1.03m
 set vdd_rise = "$&vdd_rise"
 
 * Worst thresholds: VREF 1 % off, offset at 3 sigma (0.35 mV, 30-sample
-* comparator run) and divider ratio at 3 sigma (0.13 %, 21 units of 75 um2).
+* comparator run) and divider ratio at 0.4 %, above the 3 sigma of 0.23 % that
+* 21 units of 225 um2 give.
 let vdd_rise_v = $vdd_rise
 let vdd_fall_v = vdd_fall
 let vdd_rise_worst_v = (vdd_rise_v * 1.01 + 1.05m / $ratio) * 1.004

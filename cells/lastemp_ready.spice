@@ -10,30 +10,32 @@
 
 * 21 rhigh units, 10 below vdiv, k = 0.476
 * t07, at 14/21 of vdd, is also the delay's threshold.
-* Each unit is 0.5u x 150u (75 um2, 0.58 % a unit from the kit's 5 % um), so k
-* has 0.13 % sigma and supply_ok rises below 1.08 V with VREF 1 % high at
-* 3 sigma.
-xrt01 vdd   t01   vss rhigh w=0.5u l=150u
-xrt02 t01   t02   vss rhigh w=0.5u l=150u
-xrt03 t02   t03   vss rhigh w=0.5u l=150u
-xrt04 t03   t04   vss rhigh w=0.5u l=150u
-xrt05 t04   t05   vss rhigh w=0.5u l=150u
-xrt06 t05   t06   vss rhigh w=0.5u l=150u
-xrt07 t06   t07   vss rhigh w=0.5u l=150u
-xrt08 t07   t08   vss rhigh w=0.5u l=150u
-xrt09 t08   t09   vss rhigh w=0.5u l=150u
-xrt10 t09   t10   vss rhigh w=0.5u l=150u
-xrt11 t10   vdiv  vss rhigh w=0.5u l=150u
-xrb01 vdiv  b01   vss rhigh w=0.5u l=150u
-xrb02 b01   b02   vss rhigh w=0.5u l=150u
-xrb03 b02   b03   vss rhigh w=0.5u l=150u
-xrb04 b03   b04   vss rhigh w=0.5u l=150u
-xrb05 b04   b05   vss rhigh w=0.5u l=150u
-xrb06 b05   b06   vss rhigh w=0.5u l=150u
-xrb07 b06   b07   vss rhigh w=0.5u l=150u
-xrb08 b07   b08   vss rhigh w=0.5u l=150u
-xrb09 b08   b09   vss rhigh w=0.5u l=150u
-xrb10 b09   vss   vss rhigh w=0.5u l=150u
+* Each unit is 1.5u x 150u (225 um2, 0.33 % a unit from the kit's 5 % um), so
+* k has 0.076 % sigma and supply_ok rises below 1.08 V with VREF 1 % high at
+* 3 sigma. The width is set by speed. With 0.5u units (8.6 MOhm) the
+* comparator's input gate held vdiv to a 2.7 us time constant, and supply_ok
+* rose 12.9 us after the supply at slow and 0 C (power-up bench).
+xrt01 vdd   t01   vss rhigh w=1.5u l=150u
+xrt02 t01   t02   vss rhigh w=1.5u l=150u
+xrt03 t02   t03   vss rhigh w=1.5u l=150u
+xrt04 t03   t04   vss rhigh w=1.5u l=150u
+xrt05 t04   t05   vss rhigh w=1.5u l=150u
+xrt06 t05   t06   vss rhigh w=1.5u l=150u
+xrt07 t06   t07   vss rhigh w=1.5u l=150u
+xrt08 t07   t08   vss rhigh w=1.5u l=150u
+xrt09 t08   t09   vss rhigh w=1.5u l=150u
+xrt10 t09   t10   vss rhigh w=1.5u l=150u
+xrt11 t10   vdiv  vss rhigh w=1.5u l=150u
+xrb01 vdiv  b01   vss rhigh w=1.5u l=150u
+xrb02 b01   b02   vss rhigh w=1.5u l=150u
+xrb03 b02   b03   vss rhigh w=1.5u l=150u
+xrb04 b03   b04   vss rhigh w=1.5u l=150u
+xrb05 b04   b05   vss rhigh w=1.5u l=150u
+xrb06 b05   b06   vss rhigh w=1.5u l=150u
+xrb07 b06   b07   vss rhigh w=1.5u l=150u
+xrb08 b07   b08   vss rhigh w=1.5u l=150u
+xrb09 b08   b09   vss rhigh w=1.5u l=150u
+xrb10 b09   vss   vss rhigh w=1.5u l=150u
 
 * ------------------------------------------------------------------------------
 * VREF sink
@@ -116,7 +118,7 @@ xcap1  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ 1.97 pF, three give the 7.5 us
 xcap2  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ as xcap1
 xcap3  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ as xcap1
 
-xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  $ a 0.2 us drop restarts the delay within 0.06 us (ready bench, every corner), leaks 6.7 nA at ff and 125 C (sizing tables, section 6), 2 % of the charging current
+xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  $ a 0.2 us drop restarts the delay within 0.07 us (ready bench, every corner), leaks 6.7 nA at ff and 125 C (sizing tables, section 6), 2 % of the charging current
 
 * ------------------------------------------------------------------------------
 * Detector

@@ -255,26 +255,27 @@ offset (1.95 mV sigma) moves the delay by about 0.04 us.
 A first cut with eight 210 um units and 7.9 pF gave 7.83 us at tt, 9.47 us at
 slow and 6.38 us at cross. The capacitor was cut to three MIM units and the
 resistor lengthened to centre the range between 6 and 9 us. The next table
-gives the delay of the ready bench, at the corner's own temperature and as
-the shortest and longest of -40, 27 and 125 C in the same run.
+gives the delay of the ready bench with the divider of section 3.9, at the
+corner's own temperature and as the shortest and longest of -40, 27 and
+125 C in the same run.
 
 =======  ==================  =======  =======
 Corner   Own temperature     Min      Max
 =======  ==================  =======  =======
-tt       7.48 us             7.48 us  7.59 us
-slow     9.05 us             9.05 us  9.07 us
-fast     6.14 us             6.01 us  6.14 us
-cross    6.09 us             6.02 us  6.09 us
-ff_wcs   9.18 us             9.05 us  9.18 us
-ss_bcs   6.04 us             6.02 us  6.09 us
+tt       7.43 us             7.39 us  7.46 us
+slow     8.95 us             8.92 us  9.02 us
+fast     6.07 us             5.94 us  6.07 us
+cross    6.05 us             5.92 us  6.05 us
+ff_wcs   9.10 us             8.92 us  9.10 us
+ss_bcs   6.00 us             5.92 us  6.05 us
 =======  ==================  =======  =======
 
-The whole span is 6.01 to 9.18 us. The longest value leaves 1.8 us under the
+The whole span is 5.92 to 9.10 us. The longest value leaves 1.9 us under the
 11 us that the start-up allows. The shortest clears the window pulses of the
 power-up runs made with the landed core (0.83 us at slow and 74 C, 0.78 us
 at slow and 86 C, 0.71 us at cross and 86 C) and the 5.5 us tail of R5.1. The
 ready bench sends three 5.5 us window pulses, and none reaches the flag at
-any corner or crossing. The ratio of 1.53 is set by the kit's rppd and MIM
+any corner or crossing. The ratio of 1.54 is set by the kit's rppd and MIM
 corners, so no centring puts both ends inside 6 to 9 us.
 
 3.4 XOR leaked 82 nA at fast and 125 C
@@ -304,7 +305,7 @@ slow). The pair's tail node carries about 8 um2 of gate on each side and takes
 about 1 us to follow charge down on the tail current of the slow corner, so
 the detector still read the ramp as done, and the latch was set again as
 soon as enable rose. A small NMOS now holds the detector output low while
-enable is low. The restart error is 0.017 to 0.051 us at every corner and
+enable is low. The restart error is 0.015 to 0.068 us at every corner and
 crossing.
 
 3.7 Lock-out released above the falling supply threshold at cross
@@ -325,24 +326,44 @@ release and its margin below the worst falling threshold.
 =======  =======  =======
 Corner   Release  Margin
 =======  =======  =======
-tt       0.916 V  0.109 V
+tt       0.916 V  0.108 V
 slow     0.988 V  0.038 V
-fast     0.829 V  0.197 V
+fast     0.829 V  0.195 V
 cross    0.989 V  0.034 V
-ff_wcs   0.802 V  0.227 V
+ff_wcs   0.802 V  0.224 V
 ss_bcs   1.007 V  0.018 V
 =======  =======  =======
 
 3.8 Flag valid late at slow and 74 C with the landed core (open)
 ----------------------------------------------------------------
 
-With the rppd delay the power-up at slow and 74 C gives t_valid 23.3 us
+With the rppd delay the power-up at slow and 74 C gives t_valid 23.2 us
 against 20 us (power-up bench, slow, temp=74). The landed core's hot tap
 overshoots, hot_ok stays high until 14.2 us (R5.1), and the flag follows
-9.06 us later. The budget of 5 us for the core's settling and at most 11 us
+9.0 us later. The budget of 5 us for the core's settling and at most 11 us
 for the delay needs the revised core. At cross and 86 C the landed core holds
 the hot tap at 0.495 V, inside the window, so the flag rises at 29.9 us and
 the run fails the same way with the earlier rhigh ready block (R4.2).
+
+3.9 supply_ok rose 12.9 us after the supply at slow
+---------------------------------------------------
+
+With the rppd delay a power-up at slow and 0 C was valid at 21.95 us against
+20 us (power-up bench, slow, temp=0). The window was high at 2.3 us, but
+supply_ok rose only at 12.9 us (12.3 us with the earlier rhigh ready block),
+and the 9.05 us delay followed. The divider's 0.5 um units (8.6 MOhm at
+typical, more at wcs) drive the supply comparator's input gate, and vdiv
+settled with a time constant near 2.7 us, while the rising threshold lies
+only 2 % under its settled value at 1.08 V. The start-up budget of 5 us for
+the core and 11 us for the delay had left this out.
+
+The divider units are now three times as wide (1.5 um x 150 um), which cuts
+the time constant three times for 0.28 uA more at tt. A first attempt at
+1 um stopped the power-up's trim transient at slow with a timestep too small
+on vref at 7.35 us, where the hot comparator flips (the open cause of section
+4.8), while 0.75 um and 1.5 um ran through the same transient. With 1.5 um
+the power-up is valid at 14.4 us at slow and 0 C and at 13.0 us at tt and
+27 C.
 
 4. Benches
 ==========
