@@ -26,9 +26,11 @@ xr8 n7  top sub rhigh w=2u l=11u
 * Trim bit buffer
 * ------------------------------------------------------------------------------
 * The pin drives one small gate and the multiplexer sees only local levels.
+* An open pin is pulled to vss by a copy of nbias, so an open bus reads 0000.
 * The inverters are half of inv_x1 (3.0 fF of input, sizing tables, section 7)
 * and carry static levels only.
-.subckt lastemp_trimbuf vdd vss pin bit bitn
+.subckt lastemp_trimbuf vdd vss pin bit bitn bias
+xpd pin  bias vss vss sg13_lv_nmos w=1u l=12u      ; 1/12 of xnb's W/L, IC 0.24 (sizing tables, section 4), 15 nA at 27 C, 28 nA at 125 C (core bench, tt)
 xn1 bitn pin vss vss sg13_lv_nmos w=0.3u l=0.13u   ; minimum size
 xp1 bitn pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xn2 bit  bitn vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -232,14 +234,14 @@ xr131 s130 s131 vss rhigh w=2u l=11u
 xr132 s131 s132 vss rhigh w=2u l=11u
 
 * trim bits
-xbc0 vdd vss tc0 bc0 bc0n lastemp_trimbuf
-xbc1 vdd vss tc1 bc1 bc1n lastemp_trimbuf
-xbc2 vdd vss tc2 bc2 bc2n lastemp_trimbuf
-xbc3 vdd vss tc3 bc3 bc3n lastemp_trimbuf
-xbh0 vdd vss th0 bh0 bh0n lastemp_trimbuf
-xbh1 vdd vss th1 bh1 bh1n lastemp_trimbuf
-xbh2 vdd vss th2 bh2 bh2n lastemp_trimbuf
-xbh3 vdd vss th3 bh3 bh3n lastemp_trimbuf
+xbc0 vdd vss tc0 bc0 bc0n nbias lastemp_trimbuf
+xbc1 vdd vss tc1 bc1 bc1n nbias lastemp_trimbuf
+xbc2 vdd vss tc2 bc2 bc2n nbias lastemp_trimbuf
+xbc3 vdd vss tc3 bc3 bc3n nbias lastemp_trimbuf
+xbh0 vdd vss th0 bh0 bh0n nbias lastemp_trimbuf
+xbh1 vdd vss th1 bh1 bh1n nbias lastemp_trimbuf
+xbh2 vdd vss th2 bh2 bh2n nbias lastemp_trimbuf
+xbh3 vdd vss th3 bh3 bh3n nbias lastemp_trimbuf
 
 * cold multiplexer, code k selects s117 + k (k - 8 steps from s125)
 xmc vdd vss bc0 bc0n bc1 bc1n bc2 bc2n bc3 bc3n
