@@ -236,7 +236,7 @@ netlist order that has not converged, and vref is the first node of the deck
 that no source fixes. With the reference source and its resistor moved to
 the end of the same deck, the same failure at the same time named ``tc0``.
 The kick-back onto vref is real but small: the three input gates draw vref
-6.6 mV above its source at the end of the 1 us ramp, and a decision with
+6.6 mV above its source just after the 1 us ramp (fast, 27 C), and a decision with
 10 mV of overdrive moves the inn pin by 39 to 77 uV through 10 kOhm (comp
 bench, ``kick_uv``, four corners).
 
@@ -250,9 +250,9 @@ from pullup to vdd (XCPU) keeps it between 0 V and vdd; 3u and 5u squares
 left it at -5.0 and -1.4 V.
 
 Because the failure depends on the exact step sequence, it was counted over
-small changes of the estimated vref wire load (two short decks, the 27 C trim
-transient and a 12 us power-up at fast and -40 C, each with the load swept in
-1 fF steps). The results are listed in the next table.
+small changes of the estimated vref wire load (two short decks at fast, the
+first 8 us of the 27 C trim transient and a 12 us power-up at -40 C, each
+with the load swept in 1 fF steps). The results are listed in the next table.
 
 =================================================  =============  ==========
 Comparator                                         vref load      Stopped
@@ -277,16 +277,15 @@ through, so the node was not found, and about one whole-circuit transient in
 
 The trip bench meets the same stops (``signoff sim signoff/lastemp_guard.toml
 trip --corner slow --at vdd=1.08 --samples 30``). Nine of the 30 trim
-transients stopped once and went through on the bench's retry, and the flip
-transient of sample 22 at 91 C stopped at both of its tolerances as the hot
-comparator's output switched, so that sample gave no value. The same sample
-with the first-cut comparator and the same core gave every figure, with
-stops in its trim and cold fine transients that the retries mended. The
-comparator change moved which runs stop rather than removing the stops.
-While they stop, Newton drives internal nodes of the core's rhigh units past
-the resistor model's vmax (OSDI warnings in the logs), so the whole solution
-diverges rather than one slow node. The cause of these remaining stops is
-open.
+transients stopped once in their loose first pass (300 ns steps) and went
+through on the bench's retry. In sample 15 that stop came at 0.75 us of the
+supply ramp with no node outside the rails. The flip transient of sample 22
+at 91 C stopped at both of its tolerances as the hot comparator's output
+switched, so that sample gave no value. The same sample with the first-cut
+comparator and the same core gave every figure, with stops in its trim and
+cold fine transients that the retries mended. The comparator change moved
+which runs stop rather than removing every stop, and the cause of the
+remaining ones is open.
 
 2.7 Hysteresis spread under mismatch
 ------------------------------------
