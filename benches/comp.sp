@@ -10,13 +10,22 @@ lastemp_comp hysteresis comparator testbench
 * Stimulus timing
 * ------------------------------------------------------------------------------
 
-* The thresholds come from DC sweeps of inp, up and then down, each starting
-* from a fresh operating point on its own side, so that the latch keeps its
-* state through the sweep as it does in the trip bench's temperature sweeps.
+* The ramps run at 10 uV/us. Faster ramps add regeneration lag to both
+* thresholds, and even at this rate each reads about 0.3 mV beyond a DC sweep
+* at tt. The thresholds are read on the source side of the 500 kOhm because
+* the flip kicks the inp pin back by about 0.3 mV.
 .param vref  = 0.5
 .param span  = 15m
-.param sweep = 10m
+.param rate  = 10
 .param tpwr  = 30u
+.param tramp = {2*span/rate}
+.param thold = {tramp/6}
+.param tmax  = {tramp/3000}
+.param t2    = {tpwr+thold}
+.param t3    = {t2+tramp}
+.param t4    = {t3+thold}
+.param t5    = {t4+tramp}
+.param t6    = {t5+thold}
 .param tstep = {tpwr+10u}
 .param vbelow = {vref-10m}
 .param vtop  = {vref+10m}
@@ -32,10 +41,14 @@ lastemp_comp hysteresis comparator testbench
 .csparam vsup  = {vdd}
 .csparam vlow  = {vref-span}
 .csparam vhigh = {vref+span}
-.csparam vdown = {vref-sweep}
-.csparam vup   = {vref+sweep}
 .csparam tpwr  = {tpwr}
-.csparam tidle = {tpwr-5u}
+.csparam thold = {thold}
+.csparam tmax  = {tmax}
+.csparam t2    = {t2}
+.csparam t3    = {t3}
+.csparam t4    = {t4}
+.csparam t5    = {t5}
+.csparam t6    = {t6}
 .csparam tstep = {tstep}
 .csparam vbelow = {vbelow}
 .csparam vtop  = {vtop}
@@ -53,8 +66,8 @@ lastemp_comp hysteresis comparator testbench
 
 * The comparator under test has its own supply source so that i(vdd) is its
 * current alone. Both supplies carry the same waveform in every run.
-vdd  vdd  0 dc {vdd} pwl(0 0 1u {vdd})
-vaux vdda 0 dc {vdd} pwl(0 0 1u {vdd})
+vdd  vdd  0 pwl(0 0 1u {vdd})
+vaux vdda 0 pwl(0 0 1u {vdd})
 vinn inn0 0 {vref}
 rinn inn0 inn 10k
 vinp inp0 0 pwl(0 {vref+20m} 1 {vref+20m})
@@ -103,8 +116,6 @@ meas tran out_end_high find v(out) at=$&tpwr
 meas tran ok_end find v(ok) at=$&tpwr
 meas tran out_dead_max max v(out_dead) from=1u to=$&tpwr
 meas tran ok_dead_max max v(ok_dead) from=1u to=$&tpwr
-meas tran idd_high avg i(vdd) from=$&tidle to=$&tpwr
-set idd_high       = "$&idd_high"
 set t_bias         = "$&t_bias"
 set t_start        = "$&t_start"
 set t_ok           = "$&t_ok"
@@ -115,33 +126,26 @@ set out_end_high   = "$&out_end_high"
 set out_dead_max   = "$&out_dead_max"
 set ok_dead_max    = "$&ok_dead_max"
 
-* power-up with inp 15 mV below inn
-alter @vinp[pwl] = [ 0 $&vlow 1 $&vlow ]
-tran 10n $&tpwr 0 50n uic
+* power-up with inp 15 mV below inn, then ramps up and down
+alter @vinp[pwl] = [ 0 $&vlow $&t2 $&vlow $&t3 $&vhigh $&t4 $&vhigh $&t5 $&vlow 1 $&vlow ]
+tran 10n $&t6 0 $&tmax uic
+let vdiff = v(inp0) - v(inn0)
 meas tran out_early_low max v(out) from=0 to=$&tpwr
 meas tran out_end_low find v(out) at=$&tpwr
-meas tran idd_low avg i(vdd) from=$&tidle to=$&tpwr
+meas tran d_rise find vdiff when v(out)=$&vhalf rise=1 from=$&t2
+meas tran d_fall find vdiff when v(out)=$&vhalf fall=1 from=$&t4
+meas tran ok_min_ramp min v(ok) from=$&tpwr to=$&t6
+let window = t2 - thold/2
+meas tran idd_low avg i(vdd) from=$&window to=$&t2
+let window = t4 - thold/2
+meas tran idd_high avg i(vdd) from=$&window to=$&t4
 set out_early_low = "$&out_early_low"
 set out_end_low   = "$&out_end_low"
+set d_rise        = "$&d_rise"
+set d_fall        = "$&d_fall"
+set ok_min_ramp   = "$&ok_min_ramp"
 set idd_low       = "$&idd_low"
-
-* thresholds, swept up from below and down from above in 20 uV steps
-* The dead copy is released for the sweeps. Its nodes are held by leakage
-* alone, and at slow every DC point fell back to a transient operating point.
-alter rdead = 1e12
-dc vinp $&vdown $&vup 20u
-let vdiff = v(inp0) - v(inn0)
-meas dc d_rise find vdiff when v(out)=$&vhalf rise=1
-meas dc ok_min_up min v(ok)
-set d_rise    = "$&d_rise"
-set ok_min_up = "$&ok_min_up"
-dc vinp $&vup $&vdown -20u
-let vdiff = v(inp0) - v(inn0)
-meas dc d_fall find vdiff when v(out)=$&vhalf fall=1
-meas dc ok_min_down min v(ok)
-set d_fall      = "$&d_fall"
-set ok_min_down = "$&ok_min_down"
-alter rdead = 1k
+set idd_high      = "$&idd_high"
 
 * step from 10 mV below inn to 10 mV above the rising threshold
 let vabove = vref + $d_rise + 10m
@@ -209,10 +213,7 @@ if $out_early_low gt out_early_max_v
 end
 let ok_early_v    = $ok_early
 let ok_end_v      = $ok_end
-let ok_sweep_min_v = $ok_min_up
-if $ok_min_down lt ok_sweep_min_v
-  let ok_sweep_min_v = $ok_min_down
-end
+let ok_ramp_min_v = $ok_min_ramp
 
 * largest excursion of inn from its source during the step's decision
 let kick_uv = 1e6*$kick_max
@@ -245,7 +246,7 @@ echo "t_start_us = $&t_start_us"
 echo "t_ok_us = $&t_ok_us"
 echo "ok_early_v = $&ok_early_v"
 echo "ok_end_v = $&ok_end_v"
-echo "ok_sweep_min_v = $&ok_sweep_min_v"
+echo "ok_ramp_min_v = $&ok_ramp_min_v"
 echo "out_dead_v = $&out_dead_v"
 echo "ok_dead_v = $&ok_dead_v"
 echo "step_out_margin_v = $&step_out_margin_v"

@@ -54,22 +54,23 @@ XMC2 right   vcasc   dr      vss sg13_lv_nmos w=40u   l=1u   ng=4 $ matches MC1
 * diode loads
 * The loads are sized for the spread of the hysteresis, not only its mean.
 * Its sigma is about 2 sigma(VT) gm/ID of a load over gm/ID of the pair, so
-* the loads are both large and long (lower gm/ID). 3.6u x 10u put the sigma at
-* 0.37 mV against 0.90 mV for 1.8u x 4u (design failures, section 2.7).
-XM3  left    left    vdd     vdd sg13_lv_pmos w=3.6u  l=10u  $ 36 um2, 0.37 mV a device (sizing tables, section 8), 0.53 uA/sq at half the tail, IC 2.4, gm/ID about 16 (sizing tables, section 3)
-XM4  right   right   vdd     vdd sg13_lv_pmos w=3.6u  l=10u  $ matches M3
+* the loads are both large and long (lower gm/ID). 3u x 8u put the sigma at
+* 0.47 mV against 0.90 mV for 1.8u x 4u, and larger loads slowed the start-up
+* past 20 us (design failures, sections 2.7 and 2.10).
+XM3  left    left    vdd     vdd sg13_lv_pmos w=3u    l=8u   $ 24 um2, 0.45 mV a device (sizing tables, section 8), 0.51 uA/sq at half the tail, IC 2.3, gm/ID about 16 (sizing tables, section 3)
+XM4  right   right   vdd     vdd sg13_lv_pmos w=3u    l=8u   $ matches M3
 
 * cross-coupled loads
-XM6  left    right   vdd     vdd sg13_lv_pmos w=4.07u l=10u  $ 1.13x M4, 5.3 to 8.0 mV hysteresis at the four corners (DC, comp bench)
-XM7  right   left    vdd     vdd sg13_lv_pmos w=4.07u l=10u  $ 1.13x M3
+XM6  left    right   vdd     vdd sg13_lv_pmos w=3.39u l=8u   $ 1.13x M4, 6.0 to 8.5 mV hysteresis at the four corners (comp bench)
+XM7  right   left    vdd     vdd sg13_lv_pmos w=3.39u l=8u   $ 1.13x M3
 
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
 
 * push-pull stage
-XM8  stage   right   vdd     vdd sg13_lv_pmos w=1.12u l=10u  $ 1/3.2 of M4, light load on right
-XM9  mirror  left    vdd     vdd sg13_lv_pmos w=1.12u l=10u  $ 1/3.2 of M3
+XM8  stage   right   vdd     vdd sg13_lv_pmos w=0.94u l=8u   $ 1/3.2 of M4, light load on right
+XM9  mirror  left    vdd     vdd sg13_lv_pmos w=0.94u l=8u   $ 1/3.2 of M3
 XM10 mirror  mirror  vss     vss sg13_lv_nmos w=1u    l=4u   $ 0.11 uA at 27 C, IC 0.56, gm/ID 23 (sizing tables, section 2)
 XM11 stage   mirror  vss     vss sg13_lv_nmos w=1u    l=4u   $ matches M10
 
@@ -88,8 +89,8 @@ XMP2 out     stage   norpull vdd sg13_lv_pmos w=1u    l=0.13u $ as MP1
 * The load copies carry the tail current in either latch state. They must beat
 * a 0.8x copy of the tail held off, because with nbias pulled to vss the tail
 * still leaks about a tenth of its current at ff and 125 C.
-XMK1 alive   left    vdd     vdd sg13_lv_pmos w=1.12u l=10u  $ 1/3.2 of M3
-XMK2 alive   right   vdd     vdd sg13_lv_pmos w=1.12u l=10u  $ as MK1
+XMK1 alive   left    vdd     vdd sg13_lv_pmos w=0.94u l=8u   $ 1/3.2 of M3
+XMK2 alive   right   vdd     vdd sg13_lv_pmos w=0.94u l=8u   $ as MK1
 XMK3 alive   vss     vss     vss sg13_lv_nmos w=4u    l=4u   $ 0.8x the tail's W, 15.8 nA/um off at ff and 125 C (sizing tables, section 6)
 
 * ok is NOR of dead and startup, okb holds out low

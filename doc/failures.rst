@@ -172,8 +172,7 @@ No device was changed.
 At 500 uV/us the regeneration lag added about 0.8 mV to each threshold, and
 the flip kicked the input pin back through M1's Cgd and the 500 kOhm source.
 The bench ramps at 10 uV/us and reads the input at the source side of the
-resistor. This matched a DC up and down sweep within 0.05 mV. The bench now takes
-the thresholds from DC sweeps up and down (section 2.9).
+resistor. This matched a DC up and down sweep within 0.05 mV.
 
 2.2 Output glitch at power-up
 -----------------------------
@@ -252,7 +251,8 @@ left it at -5.0 and -1.4 V.
 Because the failure depends on the exact step sequence, it was counted over
 small changes of the estimated vref wire load (two short decks at fast, the
 first 8 us of the 27 C trim transient and a 12 us power-up at -40 C, each
-with the load swept in 1 fF steps). The results are listed in the next table.
+with the load swept in 1 fF steps). The comparators with XCPU had the 3.6u x 10u loads of section
+2.7. The results are listed in the next table.
 
 =================================================  =============  ==========
 Comparator                                         vref load      Stopped
@@ -267,25 +267,28 @@ fingers, one 0.15u x 200u pull-up (no node)        25 to 35 fF    0 of 22
 =================================================  =============  ==========
 
 The comparator keeps XCPU and the 10u fingers. Both benches that stopped now
-run to the end with the pull-downs in: the power-up at fast and -40 C gives
-t_valid 8.13 us and the flag at most 26 mV before it, and the supply step at
-tt and 0 C holds the flag at 0.999 vdd. The one run of 62 that still stopped
+run to the end with the pull-downs in, also with the final 3u x 8u loads:
+the power-up at fast and -40 C gives t_valid 8.17 us and the flag at most
+26 mV before it, and the supply step at tt and 0 C holds the flag at
+0.999 vdd. The one run of 62 that still stopped
 (27 C trim transient, 39 fF, 7.54 us) did so as the hot comparator's output
 switched. Adding 1e15 Ohm probes to the circuit's nodes made that run go
 through, so the node was not found, and about one whole-circuit transient in
 60 at 50 ns steps may still stop this way.
 
 The trip bench meets the same stops (``signoff sim signoff/lastemp_guard.toml
-trip --corner slow --at vdd=1.08 --samples 30``). Nine of the 30 trim
-transients stopped once in their loose first pass (300 ns steps) and went
-through on the bench's retry. In sample 15 that stop came at 0.75 us of the
+trip --corner slow --at vdd=1.08 --samples 30``). With the 3.6u x 10u loads,
+nine of the 30 trim transients stopped once in their loose first pass
+(300 ns steps) and went through on the bench's retry. In sample 15 that stop came at 0.75 us of the
 supply ramp with no node outside the rails. The flip transient of sample 22
 at 91 C stopped at both of its tolerances as the hot comparator's output
 switched, so that sample gave no value. The same sample with the first-cut
 comparator and the same core gave every figure, with stops in its trim and
 cold fine transients that the retries mended. The comparator change moved
-which runs stop rather than removing every stop, and the cause of the
-remaining ones is open.
+which runs stop rather than removing every stop. With the final 3u x 8u
+loads every sample gave its figures, and six trim transients and four cold
+fine sweeps stopped once and went through on the retries. The cause of these
+remaining stops is open.
 
 2.7 Hysteresis spread under mismatch
 ------------------------------------
@@ -310,23 +313,33 @@ Loads           Ratio  Mean (mV)  Sigma     Outcome
 2u x 16u        1.14   6.26       not run   2.1 mV at ss, 125 C, 1.08 V (no headroom)
 2.4u x 12u      1.14   6.34       0.34 mV   4.5 mV at ss, bcs, 125 C, 1.08 V
 3u x 8u         1.14   6.30       0.46 mV   8.3 mV at ss, bcs, 80 C, 1.08 V (above 8)
-3u x 8u         1.13   5.84       0.47 mV   mean - 3 sigma 4.43 mV
-3.6u x 10u      1.13   5.93       0.37 mV   mean - 3 sigma 4.83 mV, kept
+3u x 8u         1.13   5.80       0.47 mV   mean - 3 sigma 4.38 mV, kept
+3.6u x 10u      1.13   5.93       0.37 mV   mean - 3 sigma 4.83 mV, start-up too slow
+2.4u x 6u       1.13   5.67       0.63 mV   mean - 3 sigma 3.79 mV, under 3.8
 ==============  =====  =========  ========  ===========================================
 
-With 3.6u x 10u loads at a ratio of 1.13 the comp bench gives 6.58 mV at tt,
-5.30 mV at slow, 7.04 mV at fast and 8.00 mV at cross, and the offset sigma
-of the sweep deck is 0.31 mV (0.45 mV before). The output and bias-good
-copies keep 1/3.2 of a load at the same length.
+The 3.6u x 10u loads were taken first and then given up for 3u x 8u,
+because they put the start-up past 20 us (section 2.10). With 3u x 8u loads
+at a ratio of 1.13 the comp bench reads 7.12 mV at tt, 5.97 mV at slow,
+7.37 mV at fast and 8.49 mV at cross on its ramps, which read 0.3 to 0.8 mV
+above a DC sweep (section 2.9). DC sweeps gave 6.46 mV at tt, 5.22 mV at
+slow, 6.88 mV at fast and 7.90 mV at cross, and moved by 0.40 mV or less
+from 1.08 to 1.32 V at -10 and 80 C. The offset sigma of the sweep deck is 0.34 mV
+(0.45 mV before). The output and bias-good copies keep 1/3.2 of a load at
+the same length. Copies of 0.47u x 4u were tried to take gate area off left
+and right, and the fast corner then read a negative hysteresis, so they were
+not kept.
 
-Over the 29 samples of the whole-circuit trip bench at slow and 1.08 V that
-gave values, the smaller hysteresis spans 2.7 to 3.8 C (mean 3.24 C, sigma
-0.23 C), against 1.7 to 4.9 C over 90 samples before (``signoff sim
-signoff/lastemp_guard.toml trip --corner slow --at vdd=1.08 --samples 30``).
-The trim constants follow the thresholds at tt: d_cold becomes 2.93 mV (the
-falling threshold at -10 C) and d_hot 3.73 mV (the rising threshold at
-80 C), from ``signoff sim benches/blocks.toml comp --corner tt --at
-temp=-10,80``.
+Over the 30 samples of the whole-circuit trip bench at slow and 1.08 V the
+smaller hysteresis spans 2.5 to 3.8 C (mean 3.18 C, sigma 0.30 C, mean less
+3 sigma 2.28 C), against 1.7 to 4.9 C over 90 samples before (``signoff sim
+signoff/lastemp_guard.toml trip --corner slow --at vdd=1.08 --samples 30``,
+3u x 8u loads). The 3.6u x 10u loads gave 2.7 to 3.8 C over 29 samples.
+The trim constants follow the thresholds at tt. d_cold (the falling
+threshold at -10 C) reads 3.21 mV and d_hot (the rising threshold at 80 C)
+3.97 mV on the comp bench's ramps (``signoff sim benches/blocks.toml comp
+--corner tt --at temp=-10,80``), and 2.87 and 3.67 mV in DC sweeps of the
+comparator alone.
 
 2.8 Input pair in one 40 um finger
 ----------------------------------
@@ -337,24 +350,49 @@ finger carried 2.3 times the current of four 10u fingers, and a 40u x 1u one
 2.8 times. Both are now drawn with ng=4. The pair runs in weak inversion, so
 the hysteresis stayed at 6.54 mV at tt.
 
-2.9 Threshold sweeps fell back at slow
---------------------------------------
+2.9 Threshold sweeps from DC
+----------------------------
 
-The comp bench reads the thresholds from DC sweeps of inp through 500 kOhm,
-up and then down, so that the latch keeps its state as in the trip bench's
-temperature sweeps. At slow every DC point fell back to a transient operating
-point, 324 of them, and one run took more than 10 minutes. The cause was the
-bench's dead copy, whose bias is held off through 1 kOhm: at ss and -40 C its
-nodes are held by leakage alone. The copy's bias is released for the sweeps
-only, and the run takes 13 s.
+DC sweeps of inp through 500 kOhm, up and then down, were tried in place of
+the ramps of section 2.1, so that the latch keeps its state as in the trip
+bench's temperature sweeps. At slow every DC point fell back to a transient
+operating point, 324 of them, and one run took more than 10 minutes. The
+bench's dead copy, whose bias is held off through 1 kOhm, has nodes held by
+leakage alone at ss and -40 C. With the copy released for the sweeps the
+slow run took 13 s, but with 3u x 8u loads the first point at fast still
+fell back and the rising threshold read -5.74 mV. The bench keeps the
+10 uV/us ramps. They read the thresholds late by the regeneration lag, so
+the hysteresis reads 0.66 mV above DC at tt, 0.75 mV at slow and 0.59 mV at
+cross, on the safe side for the 2 C row and not for the 8 mV aim.
 
-2.10 Slower decision with the larger loads
-------------------------------------------
+2.10 Start-up slower with the larger loads (open)
+-------------------------------------------------
 
-The 3.6u x 10u loads put about four times the gate area on left and right.
-With 10 mV of overdrive the comparator now decides in 4.0 us at tt, 4.6 us
-at slow, 3.3 us at fast and 3.8 us at cross (comp bench, ``t_dec_us``),
-against 1.8 us at tt before.
+Larger loads put more gate area on left and right, and the comparator
+decides more slowly. With 10 mV of overdrive it decided in 1.8 us at tt with
+the first-cut loads, in 4.0 us (tt) and 4.6 us (slow) with 3.6u x 10u and
+in 3.1 us (tt) and 3.4 us (slow) with 3u x 8u (comp bench, ``t_dec_us``).
+The power-up bench at slow, with the trim pull-downs in the core, gives the
+next start-up times (``signoff sim signoff/lastemp_guard.toml powerup
+--corner slow --at temp=0,27,74``).
+
+=====================================  =======  =======  =======
+Comparator                             0 C      27 C     74 C
+=====================================  =======  =======  =======
+first cut, 1.8u x 4u loads             17.8 us  not run  19.6 us
+3.6u x 10u loads                       21.3 us  20.7 us  23.5 us
+3u x 8u loads                          20.2 us  19.6 us  21.7 us
+3u x 8u loads, tail 7u (1.4x)          20.0 us  not run  22.6 us
+=====================================  =======  =======  =======
+
+At 74 C the hot tap overshoots to 0.577 V at 4 us and sets hot_ok, which
+clears at 16.3 us as the tap falls through the falling threshold, and the
+ready delay then ends at 21.7 us. The overshoot is the core's (R5.1), and a
+core that rises from below leaves hot_ok low. At 27 C with 3.6u x 10u loads
+supply_ok rose last, at 15.3 us, because vdiv passes vref at about 9.7 us
+and then rises only about 2 mV/us. A wider tail made the comparator faster
+but widened the hysteresis, so hot_ok cleared later at 74 C. The start-up
+row at slow stays missed by 0.2 us at 0 C and 1.7 us at 74 C.
 
 3. Ready block and XOR
 ======================
