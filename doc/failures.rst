@@ -380,6 +380,7 @@ next start-up times (``signoff sim signoff/lastemp_guard.toml powerup
 Comparator                             0 C      27 C     74 C
 =====================================  =======  =======  =======
 first cut, 1.8u x 4u loads             17.8 us  not run  19.6 us
+first cut, pair in 10u fingers         18.4 us  not run  stopped
 3.6u x 10u loads                       21.3 us  20.7 us  23.5 us
 3u x 8u loads                          20.2 us  19.6 us  21.7 us
 3u x 8u loads, tail 7u (1.4x)          20.0 us  not run  22.6 us
@@ -392,7 +393,9 @@ core that rises from below leaves hot_ok low. At 27 C with 3.6u x 10u loads
 supply_ok rose last, at 15.3 us, because vdiv passes vref at about 9.7 us
 and then rises only about 2 mV/us. A wider tail made the comparator faster
 but widened the hysteresis, so hot_ok cleared later at 74 C. The start-up
-row at slow stays missed by 0.2 us at 0 C and 1.7 us at 74 C.
+row at slow stays missed by 0.2 us at 0 C and 1.7 us at 74 C. The first-cut
+comparator with its pair in 10u fingers (and without XCPU) took 18.4 us at
+0 C, and its 74 C run stopped with a timestep too small.
 
 3. Ready block and XOR
 ======================
