@@ -99,7 +99,7 @@ cloado  ok_dead  0 5f
 
 .control
 set num_threads=1
-save v(out) v(ok) v(out_dead) v(ok_dead) v(inp0) v(inn0) v(xdut.nbias) v(vdd) i(vdd)
+save v(out) v(ok) v(out_dead) v(ok_dead) v(inp0) v(inn0) v(inn) v(xdut.nbias) v(vdd) i(vdd)
 let vhalf   = vsup/2
 let vsettle = 0.9*vsup
 
@@ -152,8 +152,13 @@ let vabove = vref + $d_rise + 10m
 let tedge  = tpwr + 10n
 alter @vinp[pwl] = [ 0 $&vbelow $&tpwr $&vbelow $&tedge $&vabove 1 $&vabove ]
 tran 10n $&tstep 0 20n uic
+let kick = v(inn) - v(inn0)
 meas tran t_out when v(out)=$&vsettle rise=1 from=$&tpwr
-set t_out = "$&t_out"
+meas tran kick_max max kick from=$&tpwr to=$&tstep
+meas tran kick_min min kick from=$&tpwr to=$&tstep
+set t_out    = "$&t_out"
+set kick_max = "$&kick_max"
+set kick_min = "$&kick_min"
 
 * Supply steps of 0.24 V in 100 ns, up at tpwr and down 10 us later, from
 * 1.08 V, with the input 4 mV inside the threshold of the state it holds
@@ -209,6 +214,12 @@ end
 let ok_early_v    = $ok_early
 let ok_end_v      = $ok_end
 let ok_ramp_min_v = $ok_min_ramp
+
+* largest excursion of inn from its source during the step's decision
+let kick_uv = 1e6*$kick_max
+if -1e6*$kick_min gt kick_uv
+  let kick_uv = -1e6*$kick_min
+end
 let out_dead_v    = $out_dead_max
 let ok_dead_v     = $ok_dead_max
 
@@ -240,6 +251,7 @@ echo "out_dead_v = $&out_dead_v"
 echo "ok_dead_v = $&ok_dead_v"
 echo "step_out_margin_v = $&step_out_margin_v"
 echo "step_ok_min_v = $&step_ok_min_v"
+echo "kick_uv = $&kick_uv"
 .endc
 
 .end
