@@ -113,17 +113,24 @@ def deck(title, supply, body, options="", start="", reference="dc 0.5"):
 
 
 def transient(step, stop, largest, retry, uic=False):
-    """Control lines of a transient that runs again with a smaller largest step
-    after a timestep abort.
+    """Control lines of a transient that runs again after a timestep abort,
+    first with a smaller largest step and then with the default truncation
+    tolerance and a smaller step still.
 
     Steps of 100 ns and more across a comparator flip sometimes end in
-    "timestep too small" on vref, which the input pairs of three comparators
-    load with their gates. The retry uses the 50 ns of the power-up bench.
+    "timestep too small". ngspice names the first unconverged node in netlist
+    order, so the node it gives (often vref) is not the cause. The first retry
+    uses the 50 ns of the power-up bench.
     """
     start = " uic" if uic else ""
     return (f"tran {step:g} {stop:g} 0 {largest:g}{start}\n"
             f"if time[length(time) - 1] < {stop * (1 - 1e-6):g}\n"
             f"  {retry}tran {step:g} {stop:g} 0 {RETRY_STEP:g}{start}\n"
+            "end\n"
+            f"if time[length(time) - 1] < {stop * (1 - 1e-6):g}\n"
+            f"  {retry}option trtol=7\n"
+            f"  tran {step:g} {stop:g} 0 {RETRY_STEP / 5:g}{start}\n"
+            f"  {LOOSE_STEPS}"
             "end\n")
 
 

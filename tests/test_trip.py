@@ -125,6 +125,8 @@ def test_transient_runs_again_with_the_small_step_after_an_abort():
     assert lines[1] == "if time[length(time) - 1] < 7.99999e-05"
     assert lines[2] == "  tran 3e-08 8e-05 0 5e-08 uic"
     assert lines[3] == "end"
+    assert lines[4] == lines[1]
+    assert lines[5:] == ["  option trtol=7", "  tran 3e-08 8e-05 0 1e-08 uic", "  option trtol=25", "end"]
 
 
 def test_parse_codes_known_and_garbled():
