@@ -42,7 +42,14 @@ set wr_vecnames
 dc temp -40 125 1
 let vr1 = v(xdut.r1top) - v(xdut.src)
 let idd = -i(vsup)
-wrdata core_sweep.txt vr1 v(tap_cold) v(tap_hot) v(xdut.src) v(xdut.dr1) v(xdut.ng) v(xdut.pg) v(xdut.c1) v(xdut.c2) v(xdut.vcas) v(xdut.s132) v(nbias) v(xdut.sense) idd
+wrdata core_sweep.txt vr1 v(tap_cold) v(tap_hot) v(xdut.src) v(xdut.dr1) v(xdut.ng) v(xdut.pg) v(xdut.c1) v(xdut.c2) v(xdut.vcas) v(xdut.pcas) v(xdut.h117) v(xdut.c150) v(nbias) v(xdut.sense) idd
+
+* M1 and M2 drains over the sweep, in UT
+let ut_sweep = 8.617333e-5 * (vector(166) - 40 + 273.15)
+let m1_ut = (v(xdut.c1) - v(xdut.src)) / ut_sweep
+let m2_ut = (v(xdut.c2) - v(xdut.r1top)) / ut_sweep
+let pair_vds_ut_min = min(vecmin(m1_ut), vecmin(m2_ut))
+echo "pair_vds_ut_min = $&pair_vds_ut_min"
 
 * hot tap, 80 C over 27 C
 meas dc hot_27 find v(tap_hot) at=27
@@ -92,5 +99,131 @@ echo "cold_supply_pct = $&cold_supply_pct"
 echo "hot80_supply_pct = $&hot80_supply_pct"
 echo "hot90_supply_pct = $&hot90_supply_pct"
 echo "tap_supply_pct = $&tap_supply_pct"
+
+* ------------------------------------------------------------------------------
+* Trim pull-downs
+* ------------------------------------------------------------------------------
+* Both buses at 0000, then both MSB pins left open with 1 GOhm to vdd, as a
+* leaky pad. The pull-down must hold each pin low and the taps at 0000.
+alter vtc3 dc = 0
+alter vth3 dc = 0
+op
+let cold_0000 = v(tap_cold)
+let hot_0000 = v(tap_hot)
+set cold_0000 = $&cold_0000
+set hot_0000 = $&hot_0000
+alter vtc3 dc = {vdd}
+alter vth3 dc = {vdd}
+op
+let pulldown_na = 1e9 * abs(@n.xdut.xbc3.xpd.nsg13_lv_nmos[ids])
+echo "pulldown_na = $&pulldown_na"
+alter rtc3 = 1e9
+alter rth3 = 1e9
+op
+let open_pin_mv = 1000 * max(v(tc3), v(th3))
+let open_cold_pct = 100 * abs(v(tap_cold) / $cold_0000 - 1)
+let open_hot_pct = 100 * abs(v(tap_hot) / $hot_0000 - 1)
+let open_tap_pct = max(open_cold_pct, open_hot_pct)
+echo "open_pin_mv = $&open_pin_mv"
+echo "open_tap_pct = $&open_tap_pct"
+alter rtc3 = 1k
+alter rth3 = 1k
+
+* ------------------------------------------------------------------------------
+* Saturation margins at 1.02 V and 90 C
+* ------------------------------------------------------------------------------
+* The headroom budget is set at the lowest falling supply threshold and the
+* hot trip's decision temperature. A device below threshold must hold VDS of
+* 4 UT, one above it VDSAT. Each margin is VDS less that bound, in mV.
+alter vsup dc = 1.02
+option temp = 90
+op
+let ut = 8.617333e-5 * (273.15 + 90)
+let sat_margin_min_mv = 1000
+echo "device  id_na  vgs_mv  vth_mv  vds_mv  vdsat_mv  vds_ut  margin_mv"
+foreach dev xm1 xm2a xc1 xc2
+  let id = abs(@n.xdut.{$dev}.nsg13_lv_nmos[ids]) * 1e9
+  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vgs])
+  let vth = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vth])
+  let vds = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vds])
+  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vdss])
+  if vgs < vth
+    let vdsat = 4 * ut
+  end
+  let margin = 1000 * (vds - vdsat)
+  let vds_ut = vds / ut
+  let vgs = 1000 * vgs
+  let vth = 1000 * vth
+  let vds = 1000 * vds
+  let vdsat = 1000 * vdsat
+  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin"
+  if margin < sat_margin_min_mv
+    let sat_margin_min_mv = margin
+    set sat_margin_device = $dev
+  end
+end
+foreach dev xm3 xp3 xm4 xp4 xm5h xp5h
+  let id = abs(@n.xdut.{$dev}.nsg13_lv_pmos[ids]) * 1e9
+  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vgs])
+  let vth = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vth])
+  let vds = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vds])
+  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vdss])
+  let vov = 1000 * (vgs - vth)
+  if vgs < vth
+    let vdsat = 4 * ut
+  end
+  let margin = 1000 * (vds - vdsat)
+  let vds_ut = vds / ut
+  let vgs = 1000 * vgs
+  let vth = 1000 * vth
+  let vds = 1000 * vds
+  let vdsat = 1000 * vdsat
+  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin  overdrive $&vov"
+  if margin < sat_margin_min_mv
+    let sat_margin_min_mv = margin
+    set sat_margin_device = $dev
+  end
+end
+
+* The cold string's output may leave saturation when hot (its top sits near
+* 0.7 V at 90 C), and the bias mirrors only set cascode and sink levels, so
+* they are printed but kept out of the smallest margin.
+foreach dev xm5c xp5c xm6 xm7 xm8 xp8
+  let id = abs(@n.xdut.{$dev}.nsg13_lv_pmos[ids]) * 1e9
+  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vgs])
+  let vth = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vth])
+  let vds = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vds])
+  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vdss])
+  let vov = 1000 * (vgs - vth)
+  if vgs < vth
+    let vdsat = 4 * ut
+  end
+  let margin = 1000 * (vds - vdsat)
+  let vds_ut = vds / ut
+  let vgs = 1000 * vgs
+  let vth = 1000 * vth
+  let vds = 1000 * vds
+  let vdsat = 1000 * vdsat
+  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin  overdrive $&vov"
+end
+foreach dev xcb xcb1 xsf xsk
+  let id = abs(@n.xdut.{$dev}.nsg13_lv_nmos[ids]) * 1e9
+  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vgs])
+  let vth = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vth])
+  let vds = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vds])
+  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vdss])
+  if vgs < vth
+    let vdsat = 4 * ut
+  end
+  let margin = 1000 * (vds - vdsat)
+  let vds_ut = vds / ut
+  let vgs = 1000 * vgs
+  let vth = 1000 * vth
+  let vds = 1000 * vds
+  let vdsat = 1000 * vdsat
+  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin"
+end
+echo "sat_margin_device $sat_margin_device"
+echo "sat_margin_min_mv = $&sat_margin_min_mv"
 .endc
 .end

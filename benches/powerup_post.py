@@ -30,11 +30,14 @@ def main():
     current = measure.column(data, r"i\(vsup\)")
 
     t_valid, flag_ok, flag_early = measure.power_up(time, taps, comparators, flag, vdd, temp, taps_27)
+    overshoot, settle = measure.tap_settling(time, taps)
     figures = {
         "t_valid_us": t_valid * 1e6,
         "flag_ok": int(flag_ok),
         "power_uw": measure.average_power(time, current, vdd, SETTLED_FROM_S) * 1e6,
         "flag_early_max_v": flag_early,
+        "tap_overshoot_pct": overshoot,
+        "tap_settle_us": settle * 1e6,
         "tap_cold_v": float(taps[0][-1]),
         "tap_hot_v": float(taps[1][-1]),
         "code_cold": choice[0],

@@ -16,7 +16,7 @@
 set d_cold = 0.0031
 set d_hot  = 0.0039
 set r_cold = 1.1370
-set r_hot  = 0.8482
+set r_hot  = 0.8510
 
 set run_temp = $temp
 alter vcode_cold dc = 0

@@ -20,8 +20,8 @@ SPLIT_C = 35.0          # separates cold-side from hot-side flag edges
 # Typical tap law, tap(T) / tap(27 C), from the core block run (make core) at tt
 # and 1.2 V. Both taps follow it within 0.03 %.
 TAP_LAW = {
-    -40: 0.7839, -25: 0.8315, 0: 0.9117, 27: 1.0000,
-    65: 1.1274, 95: 1.2313, 125: 1.3361,
+    -40: 0.7830, -25: 0.8311, 0: 0.9119, 27: 1.0000,
+    65: 1.1252, 95: 1.2251, 125: 1.3285,
 }
 
 
@@ -304,6 +304,40 @@ def power_up(time, taps, comparators, flag, vdd, temp, taps_27, settle_share=0.1
     before = time < t_valid
     flag_early = float(np.max(flag[before])) if np.any(before) else 0.0
     return t_valid, bool(settled_ok and t_valid < length), flag_early
+
+
+def tap_settling(time, taps, settle_share=0.1, band=0.01):
+    """Overshoot of the taps in per cent and the time from which they stay settled.
+
+    Each tap's settled value is its mean over the last settle_share of the
+    record. The overshoot is the larger of the taps' highest excursions above
+    their settled values, in per cent of them (negative when a tap never
+    reaches it). The settling time is the last time that either tap lies
+    outside band of its settled value, or the first sample when neither does.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 10 or np.any(np.diff(time) <= 0):
+        raise MeasureError("tap settling needs a rising time axis of ten points or more")
+    if len(taps) == 0:
+        raise MeasureError("tap settling needs at least one tap")
+    tail = time >= time[0] + (time[-1] - time[0]) * (1 - settle_share)
+    overshoot = -math.inf
+    outside = np.zeros(time.size, dtype=bool)
+    for wave in taps:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise MeasureError("a tap waveform does not match the time axis")
+        final = float(np.mean(wave[tail]))
+        if not final > 0:
+            raise MeasureError(f"a tap settles at {final:g} V, not above 0 V")
+        overshoot = max(overshoot, 100 * (float(np.max(wave)) / final - 1))
+        outside |= np.abs(wave - final) > band * final
+    if np.any(outside):
+        last = int(np.nonzero(outside)[0][-1])
+        settle = float(time[min(last + 1, time.size - 1)])
+    else:
+        settle = float(time[0])
+    return overshoot, settle
 
 
 def average_power(time, current, vdd, start):

@@ -311,3 +311,58 @@ def test_trim_readings_in_code_order():
 def test_trim_readings_missing_code():
     with pytest.raises(measure.MeasureError):
         measure.trim_readings(trim_log(codes=range(15), choice=None))
+
+
+def settling_case(cold_peak, hot_peak, cold_at_us=3.0, hot_at_us=4.0):
+    """Two taps that rise to a peak, fall back and sit at 0.5 and 0.4 V."""
+    time = np.linspace(0, 40e-6, 4001)
+    taps = []
+    for final, peak, settled_us in ((0.5, cold_peak, cold_at_us), (0.4, hot_peak, hot_at_us)):
+        wave = np.full(time.size, final)
+        wave[time < 1e-6] = 0.0
+        wave[(time >= 1e-6) & (time < 2e-6)] = peak * final
+        wave[(time >= 2e-6) & (time < settled_us * 1e-6)] = 0.95 * final
+        taps.append(wave)
+    return time, taps
+
+
+def test_tap_settling_known_answer():
+    time, taps = settling_case(1.02, 1.001)
+    overshoot, settle = measure.tap_settling(time, taps)
+    assert overshoot == pytest.approx(2.0, abs=1e-6)
+    assert settle == pytest.approx(4.0e-6, abs=0.02e-6)
+
+
+def test_tap_settling_takes_the_worse_tap_in_both_orders():
+    time, taps = settling_case(1.001, 1.03, cold_at_us=6.0, hot_at_us=2.5)
+    overshoot, settle = measure.tap_settling(time, taps)
+    assert overshoot == pytest.approx(3.0, abs=1e-6)
+    assert settle == pytest.approx(6.0e-6, abs=0.02e-6)
+    overshoot, settle = measure.tap_settling(time, taps[::-1])
+    assert overshoot == pytest.approx(3.0, abs=1e-6)
+    assert settle == pytest.approx(6.0e-6, abs=0.02e-6)
+
+
+def test_tap_settling_from_below_has_no_overshoot():
+    time, taps = settling_case(0.98, 0.97)
+    overshoot, settle = measure.tap_settling(time, taps)
+    assert overshoot == pytest.approx(0.0, abs=1e-9)
+    assert settle == pytest.approx(4.0e-6, abs=0.02e-6)
+
+
+def test_tap_settling_rejects_bad_input():
+    time, taps = settling_case(1.02, 1.01)
+    with pytest.raises(measure.MeasureError):
+        measure.tap_settling(time[:5], [wave[:5] for wave in taps])
+    with pytest.raises(measure.MeasureError):
+        measure.tap_settling(time, [taps[0][:-1], taps[1]])
+    with pytest.raises(measure.MeasureError):
+        measure.tap_settling(time[::-1], taps)
+    garbled = taps[0].copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tap_settling(time, [garbled, taps[1]])
+    with pytest.raises(measure.MeasureError):
+        measure.tap_settling(time, [np.zeros_like(time), taps[1]])
+    with pytest.raises(measure.MeasureError):
+        measure.tap_settling(time, [])
