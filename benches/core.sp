@@ -14,11 +14,11 @@ ed_inj inj_d 0 xdut.pg    0 1
 eg_inj inj_g 0 xdut.sense 0 1
 es_inj inj_s 0 xdut.ng    0 1
 vinj   inj_d inj_dm 0
-xinj   inj_dm inj_g inj_s 0 sg13_lv_nmos w=1u l=0.13u
+xinj   inj_dm inj_g inj_s 0 sg13_lv_nmos w=0.15u l=3u
 
 * the same device off at VGS = 0 and VDS = 1.2 V
 voff off_d 0 1.2
-xoff off_d 0 0 0 sg13_lv_nmos w=1u l=0.13u
+xoff off_d 0 0 0 sg13_lv_nmos w=0.15u l=3u
 
 * R1 replica, 13 units at 1 V, for I = V_R1 / R1
 vr1 r1rep_top 0 1
@@ -64,7 +64,8 @@ let ioff = -i(voff)
 meas dc iinj_80  find iinj  at=80
 meas dc iptat_80 find iptat at=80
 meas dc ioff_27  find ioff  at=27
-let limit_scale = 1e-9 / ioff_27
+* the limit for the injector's 0.15 um width
+let limit_scale = 0.15e-9 / ioff_27
 if limit_scale < 1
   let limit_scale = 1
 end

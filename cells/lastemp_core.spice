@@ -2,8 +2,9 @@
 * lastemp_core.spice : PTAT core, tap string and trim multiplexers
 * ==============================================================================
 * Sizes cite the sizing tables at the typical operating point of the core at
-* 27 C and 1.2 V, where the PTAT unit current I is 0.575 uA. IC is taken
+* 27 C and 1.2 V, where the PTAT unit current I is 0.50 uA. IC is taken
 * against the Ispec of the sizing tables, section 4 (NMOS) and section 5 (PMOS).
+* Headroom is set at cross, 1.02 V and 90 C (core bench, cross).
 
 * ------------------------------------------------------------------------------
 * Eight rhigh units in series
@@ -29,6 +30,9 @@ xr8 n7  top sub rhigh w=2u l=11u
 * The inverters are half of inv_x1 (3.0 fF of input, sizing tables, section 7)
 * and carry static levels only.
 .subckt lastemp_trimbuf vdd vss pin bit bitn bias
+* The pull-down copies nbias at a twelfth of xnb's W/L. Driven high it sinks
+* 6.5 to 40 nA, and it holds an open pin leaking 1 GOhm to vdd at 7 mV or
+* less (core bench, every corner).
 xpd pin  bias vss vss sg13_lv_nmos w=1u l=12u
 xn1 bitn pin vss vss sg13_lv_nmos w=0.3u l=0.13u   ; minimum size
 xp1 bitn pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -81,6 +85,11 @@ xl3  vdd vss b3 b3n m2a m2b out lastemp_mux2
 .subckt lastemp_core vdd vss tc0 tc1 tc2 tc3 th0 th1 th2 th3 tap_cold tap_hot nbias
 
 * beta multiplier pair, K = 8
+* M1 at 31 nA/sq at tt and 27 C (IC 0.04, gm/ID 31, sizing tables, sections 2
+* and 4), IC 0.06 at cross. W/L 16 keeps the hot tap ratio within 0.26 % of
+* tt at every corner (design failures, section 1.10). 8 um fingers, because
+* the kit's model gives wide single fingers less current per micron. A unit's
+* threshold sigma is 0.24 mV for 256 um2 (sizing tables, section 8).
 xm1  c1 ng src   vss sg13_lv_nmos w=64u l=4u ng=8
 xm2a c2 ng r1top vss sg13_lv_nmos w=64u l=4u ng=8
 xm2b c2 ng r1top vss sg13_lv_nmos w=64u l=4u ng=8
@@ -92,8 +101,12 @@ xm2g c2 ng r1top vss sg13_lv_nmos w=64u l=4u ng=8
 xm2h c2 ng r1top vss sg13_lv_nmos w=64u l=4u ng=8
 
 * NMOS cascodes
+* Both in weak inversion (gm/ID 31, core bench, tt), so they need only 4 UT.
+* xc2's gain in the kit is near 22, so c2 moves 8 mV over the supply range.
+* xc1's gate follows c2 through xcb1, so c1 moves with it and the pair's
+* drain terms cancel (design failures, section 1.9).
 xc1 dr1 vcas1 c1 vss sg13_lv_nmos w=20u l=2u ng=2
-xc2 pg  vcas c2 vss sg13_lv_nmos w=20u l=2u ng=2
+xc2 pg  vcas  c2 vss sg13_lv_nmos w=20u l=2u ng=2
 
 * R1, 13 units
 xr1a r1top r1m   vss lastemp_rseg8
@@ -104,6 +117,8 @@ xr1e r1u3  r1u4  vss rhigh w=2u l=11u
 xr1f r1u4  src   vss rhigh w=2u l=11u
 
 * source resistor, 6 units
+* It lifts the pair's sources so that the follower sink keeps its drain
+* above 0.1 V when the long NMOS threshold falls near zero (ff, 125 C).
 xrs1 src   rs1   vss rhigh w=2u l=11u
 xrs2 rs1   rs2   vss rhigh w=2u l=11u
 xrs3 rs2   rs3   vss rhigh w=2u l=11u
@@ -111,53 +126,89 @@ xrs4 rs3   rs4   vss rhigh w=2u l=11u
 xrs5 rs4   rs5   vss rhigh w=2u l=11u
 xrs6 rs5   vss   vss rhigh w=2u l=11u
 
-* PMOS mirrors
+* PMOS mirrors, 1:1
+* 112 um2 a device for 0.21 mV of threshold sigma (sizing tables, section 8).
+* 0.50 uA at tt and 27 C gives gm/ID 17.5 and 58 mV of overdrive, and at
+* cross, 1.02 V and 90 C 103 mV (core bench, cross). The diode has a cascode
+* of its own, so every mirror device sees the drain voltage that pcas sets
+* and the ratio holds over the supply (design failures, section 1.9).
 xm3  d3   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
 xm4  d4   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
 xm5h dh   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
 xm5c dc   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
+
+* PMOS cascodes
+* Near weak inversion (gm/ID 25, core bench, tt), so they take little of
+* the 1.02 V supply.
 xp3  pg   pcas d3  vdd sg13_lv_pmos w=28u l=4u ng=4
 xp4  dr1  pcas d4  vdd sg13_lv_pmos w=28u l=4u ng=4
 xp5h h117 pcas dh  vdd sg13_lv_pmos w=28u l=4u ng=4
 xp5c c150 pcas dc  vdd sg13_lv_pmos w=28u l=4u ng=4
 
 * level shift for the M1 gate
-xsf vdd dr1 ng  vss sg13_lv_nmos w=2u l=0.13u
+* A short follower, for its 0.4 V threshold (sizing tables, section 4),
+* lifts dr1 so that xc1 stays saturated at fast, 1.02 V and 90 C. It runs at
+* 1.8 I in weak inversion (gm/ID 26), 1.6 times M1's transconductance.
+xsf vdd dr1   ng  vss sg13_lv_nmos w=2u l=0.13u
 xsk ng  nbias vss vss sg13_lv_nmos w=36u l=6u ng=6
 
 * dominant pole of M1's loop
+* 2.2 pF gives 56 to 63 degrees at every corner (loop bench). 4.4 pF gave 64
+* to 69 degrees but doubled the settling at power-up (design failures,
+* section 1.11).
 xcd1 dr1 vss cap_cmim w=27u l=27u
 xcd2 dr1 vss cap_cmim w=27u l=27u
-xcd3 dr1 vss cap_cmim w=27u l=27u
-xcd4 dr1 vss cap_cmim w=27u l=27u
 
 * NMOS cascode bias
-xm6  vcas pg vdd vdd sg13_lv_pmos w=4u l=8u
-xcb  vcas vcas src vss sg13_lv_nmos w=0.75u l=20u
+xm6  vcas pg   vdd vdd sg13_lv_pmos w=4u l=8u
+xcb  vcas vcas src vss sg13_lv_nmos w=0.75u l=20u   ; strong inversion (gm/ID 11, core bench, tt)
 
 * M1 cascode bias, from M2's drain
+* A one-fourteenth copy of the mirror current into a diode on c2 at a
+* sixth of xc1's density, which gives M1 about one UT more drain voltage
+* than M2 (core bench, every corner).
 xm8  d8    pg    vdd vdd sg13_lv_pmos w=1u l=8u
 xp8  vcas1 pcas  d8  vdd sg13_lv_pmos w=2u l=4u
 xcb1 vcas1 vcas1 c2  vss sg13_lv_nmos w=16u l=2u ng=2
 
 * PMOS cascode bias
-xpb  pcas pcas vdd vdd sg13_lv_pmos w=1.7u l=12u
+* The diode runs in strong inversion (gm/ID 10, core bench, tt) and leaves
+* the mirrors 15 to 33 mV over VDSAT at 1.02 V and 90 C on every corner.
+xpb  pcas pcas  vdd vdd sg13_lv_pmos w=1.7u l=12u
 xsb  pcas nbias vss vss sg13_lv_nmos w=6u l=6u
 
 * bias output
-xm7 nbias pg vdd vdd sg13_lv_pmos w=4u l=8u
+* 0.30 I into a diode at 150 nA/sq (IC 0.2, gm/ID 27, sizing tables,
+* section 4), and every nbias copy runs near that density.
+xm7 nbias pg    vdd vdd sg13_lv_pmos w=4u l=8u
 xnb nbias nbias vss vss sg13_lv_nmos w=6u l=6u
 
+* supply-ramp holds
+* pcas starts low, so the cascodes conduct while the supply ramps, and pg
+* follows vdd, so the mirrors stay off until the injector turns them on.
+xcpc pcas vss cap_cmim w=26u l=26u
+xcpg pg   vdd cap_cmim w=26u l=26u
+
 * start-up
-xpu sense vss vdd vdd sg13_lv_pmos w=0.15u l=40u
-xsn sense vcas vss vss sg13_lv_nmos w=1u l=1u
-xinj pg sense ng vss sg13_lv_nmos w=1u l=0.13u
+* The injector pulls pg towards ng until the nbias copy (xsn, twice xnb)
+* outruns the pull-up. Running, its gate sits near 0 V and its source at
+* ng, so it injects 0.012 % of I or less at 80 C at the off-current limit
+* (core bench, every corner).
+xpu  sense vss   vdd vdd sg13_lv_pmos w=0.15u l=40u   ; 0.14 uA at 27 C in strong inversion
+xsn  sense nbias vss vss sg13_lv_nmos w=12u l=6u ng=2
+xinj pg    sense ng  vss sg13_lv_nmos w=0.15u l=3u
 
 * wire loads
-cw_pg   pg   vss 10f
-cw_pcas pcas vss 10f
-cw_ng   ng   vss 10f
-cw_dr1  dr1  vss 5f
+cw_pg    pg       vss 10f
+cw_pcas  pcas     vss 10f
+cw_ng    ng       vss 10f
+cw_dr1   dr1      vss 5f
+cw_vcas  vcas     vss 5f
+cw_vcas1 vcas1    vss 5f
+cw_th    tap_hot  vss 10f
+cw_tc    tap_cold vss 10f
+cw_h117  h117     vss 5f
+cw_c150  c150     vss 5f
 
 * hot string, 117 units
 xsh01 h008 vss vss lastemp_rseg8

@@ -52,8 +52,8 @@ device now watches ``vcas``, which rises only when the mirrors carry current,
 and the injector is 1 um wide. The core settles within 1 % in 6.5 us at tt and
 10.1 us at ss, 125 C, 1.08 V.
 
-1.5 Reworked core not landed (open)
------------------------------------
+1.5 Reworked core not landed
+----------------------------
 
 A reworked core was designed against R3.1 and simulated with its own block
 benches (``signoff sim`` of its core and start-up benches at tt, slow and
@@ -100,8 +100,10 @@ same width in 10 um fingers (an 80 um PMOS finger carried 4.9 nA/um against
 The first-cut core's 48 um pair and the comparator's 40 um input pair are
 single fingers, so their sizes rest on suspect figures.
 
-1.6 M1's loop has 16 degrees of phase margin (open)
----------------------------------------------------
+The revised core of section 1.9 replaces the first-cut core.
+
+1.6 M1's loop had 16 degrees of phase margin
+--------------------------------------------
 
 The loop bench (``signoff sim signoff/lastemp_guard.toml loop``, tt, slow and
 fast at -40, 27 and 125 C) finds M1's loop at 16.4 to 39.9 degrees, worst at
@@ -128,8 +130,16 @@ a copy of the cell). The crossover is set by M1's transconductance into
 raised the pole. The best margin met without breaking the slow corner stays
 43.4 degrees at 1.2 pF, whose slow-corner trim and start-up were not run.
 
-1.7 Trim pull-downs and power-up transients (open)
---------------------------------------------------
+The revised core of section 1.9 closes this note. Its M1 loop has a 2.2 pF
+kit capacitor from ``dr1`` to vss as the dominant pole and a follower at
+about 1.6 times M1's transconductance. The loop bench (``signoff sim
+signoff/lastemp_guard.toml loop``) finds 58.97 to 61.10 degrees at tt, 58.61
+to 59.10 at cross, 61.91 to 62.55 at slow and 56.38 to 63.01 at fast, at -40,
+27 and 125 C. With 4.4 pF the margin was 64.0 to 69.5 degrees, but the core
+then took twice as long to settle at power-up (section 1.11).
+
+1.7 Trim pull-downs and power-up transients
+-------------------------------------------
 
 Each trim pin was given a pull-down from nbias (1u x 12u, 15 nA at 27 C and
 28 nA at 125 C driven high, an open pin at 33 uV, core bench at tt), drawn in
@@ -142,6 +152,14 @@ without the pull-downs, and the power-up ran with 20 ns steps instead of
 pull-downs only moved the flip in time. A deck bench cannot retry a
 transient, because any ngspice error voids its run. The pull-downs were
 taken out again (branch pulldown holds them) until that cause is mended.
+
+The revised core has the pull-downs again (1u x 12u from ``nbias``). The
+core bench reads 14.6 nA per pin driven high at tt, 6.5 nA at slow, 39.6 nA
+at fast and 31.5 nA at cross, and an open pin with 1 GOhm to vdd at 4.0 mV
+(tt), 6.8 mV (slow), 2.3 mV (fast) and 2.2 mV (cross), with both taps within
+0.0002 % of their 0000 values. The power-up runs of section 1.11 ran to the
+end at tt 74 C, cross 74 and 86 C, slow -40 C and fast 125 C. The
+comparator's flip on ``vref`` was not met in those runs.
 
 1.8 Operating points against the sizing tables (open)
 -----------------------------------------------------
@@ -157,6 +175,87 @@ gives 0.244 mV of threshold sigma, 0.41 % of V_R1 at 27 C against the 0.35 %
 of the budget. The sizing tables have no off-current row for the 0.3u PMOS
 that every gate uses; the comments cite 2.40 nA/um, measured at ff and 125 C.
 No device was changed.
+
+1.9 The taps followed the supply through M2's cascode
+-----------------------------------------------------
+
+The first draft of the revised core moved both taps by 0.54 to 0.59 % from
+1.02 to 1.32 V at the cross corner (core bench, cross), against 0.1 %. V_R1
+moved by 0.52 %. M2's drain ``c2`` moved by 8 mV, because its NMOS cascode
+(``xc2``, 40u x 2u) has an intrinsic gain near 22 in the kit and its drain
+is the mirror gate, which follows vdd. M2 has an output conductance of
+0.84 /V of its current at L = 4 um, so its current moved by about 0.7 %.
+A second NMOS cascode does not fit under the mirror at 1.02 V. The M1
+cascode's gate is now a diode (``xcb1``) on ``c2``, fed by a one-fourteenth
+copy of the mirror current, so that ``c1`` follows ``c2`` and both pair
+devices see the same drain movement. V_R1 then moved by 0.1 % and the taps
+by 0.21 to 0.23 %. The rest came from the PMOS cascode bias: the sink of
+``pcas`` (``xsb``) sees the whole supply swing, so ``pcas`` moved 21 mV and
+with it the drains of the uncascoded outputs. The mirror diode now has a
+cascode of its own (``xp3``), so every mirror device sees the same drain
+voltage, and the taps move by 0.051 % (cross), 0.060 % (tt), 0.060 % (slow)
+and 0.094 % (fast).
+
+1.10 The hot tap ratio at cross
+-------------------------------
+
+With 48u x 4u pair units the hot tap ratio (80 C over 27 C) read 1.1808 at
+cross against 1.1771 at tt, 0.31 % apart (core bench). The bcs passives run
+a third more current, so M1 sits deeper in moderate inversion there. Units
+of 64u x 4u in 8 um fingers (W/L 16) give 1.1750 (tt), 1.1781 (cross,
++0.26 %), 1.1743 (slow, -0.06 %) and 1.1774 (fast, +0.20 %).
+
+1.11 Power-up overshoot of the revised core (open)
+--------------------------------------------------
+
+The core must rise to its final taps from below with at most 0.3 %
+overshoot and settle within 1 % by 5 us. It does neither. The first
+start-up of the revised core (injector from ``pg`` to ``ng``, sense on
+``vcas``, 4.4 pF on ``dr1``) overshot by 63 % at tt and 74 C and settled in
+11.4 us (``signoff sim signoff/lastemp_guard.toml powerup``). In the trim
+transient of the trip bench the taps were still moving 20 us after the
+ramp, so the code law read 2.09 % at tt and 1.28 % at cross and the trim
+readings moved 0.67 % (tt) and 0.38 % (cross) late in their slots.
+
+During the ramp ``pg`` lagged vdd and ``pcas`` sat near vdd, so the mirrors
+were on while their cascodes were off. When ``nbias`` finally pulled ``pcas``
+down, the charge on the mirror drains and a low ``pg`` drove the strings at
+twice their final current. The sense on ``vcas`` released the injector at a
+few per cent of the final current, and the core then grew back slowly,
+because 4.4 pF on ``dr1`` is charged by M4 alone.
+
+Core-only transients at tt and 74 C tried the following (overshoot, 1 %
+settling from the start of the ramp):
+
+========================================================  =========  ========
+Variant                                                   Overshoot  Settling
+========================================================  =========  ========
+first start-up                                            102 %      11.1 us
+1 pF from ``pg`` to vdd, sense on ``nbias``               111 %      6.6 us
+the same with 2.2 pF on ``dr1``                           111 %      6.0 us
+weaker injector (0.15u x 3u)                              108 %      6.2 us
+1 pF from ``pcas`` to vss as well                         100 %      6.0 us
+injector from ``pg`` to vss                               32 %       7.6 us
+no source resistor                                        37 %       6.2 us
+sense on a copy of M1's current                           79 %       6.4 us
+========================================================  =========  ========
+
+The fourth variant with 1 pF on ``pcas`` is in the core: injector 0.15u x 3u
+from ``pg`` to ``ng``, sense on ``nbias``, 1 pF from ``pg`` to vdd and from
+``pcas`` to vss, and 2.2 pF on ``dr1``. The power-up bench gives a tap
+overshoot of 69 % and 1 % settling at 6.4 us at tt and 74 C, 36 % and
+5.8 us at cross and 74 C, 25 % and 7.0 us at cross and 86 C, 125 % and
+16.4 us at slow and -40 C, and 0.005 % and 5.6 us at fast and 125 C. The
+flag is valid within 10.1, 9.8, 7.0, 16.4 and 5.6 us.
+
+The overshoot comes from the injection itself. While the injector holds
+``pg`` low, ``dr1`` charges from M4 alone and the pair stays off, so the
+strings follow the injected current. Without the source resistor the beta
+multiplier's own loop gain falls from 0.65 to about 0.32 by hand
+calculation, and the slow tail after the release is shorter. A start-up
+that charges ``dr1`` to its level without driving ``pg`` past its final
+value, released by a current comparison that does not spread with
+temperature, is the next step.
 
 2. Comparator
 =============
