@@ -190,13 +190,15 @@ xcpc pcas vss cap_cmim w=26u l=26u
 xcpg pg   vdd cap_cmim w=26u l=26u
 
 * start-up
-* The injector pulls pg towards ng until the nbias copy (xsn, twice xnb)
-* outruns the pull-up. Running, its gate sits near 0 V and its source at
-* ng, so it injects 0.012 % of I or less at 80 C at the off-current limit
-* (core bench, every corner).
+* The injector moves charge from pg to dr1 until the nbias copy (xsn, twice
+* xnb) outruns the pull-up, so the mirrors turn on and dr1 rises with them.
+* Injecting into ng instead drove the pair ahead of dr1, and the taps
+* overshot by 100 to 180 % (design failures, section 1.11). Running, its
+* source sits at dr1, so it injects 0.0002 % of I or less at 80 C at the
+* off-current limit (core bench, every corner).
 xpu  sense vss   vdd vdd sg13_lv_pmos w=0.15u l=40u   ; 0.14 uA at 27 C in strong inversion
 xsn  sense nbias vss vss sg13_lv_nmos w=12u l=6u ng=2
-xinj pg    sense ng  vss sg13_lv_nmos w=0.15u l=3u
+xinj pg    sense dr1 vss sg13_lv_nmos w=0.15u l=10u
 
 * wire loads
 cw_pg    pg       vss 10f
