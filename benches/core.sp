@@ -14,11 +14,11 @@ ed_inj inj_d 0 xdut.pg    0 1
 eg_inj inj_g 0 xdut.sense 0 1
 es_inj inj_s 0 xdut.dr1   0 1
 vinj   inj_d inj_dm 0
-xinj   inj_dm inj_g inj_s 0 sg13_lv_nmos w=0.15u l=10u
+xinj   inj_dm inj_g inj_s 0 sg13_lv_nmos w=0.15u l=20u
 
 * the same device off at VGS = 0 and VDS = 1.2 V
 voff off_d 0 1.2
-xoff off_d 0 0 0 sg13_lv_nmos w=0.15u l=10u
+xoff off_d 0 0 0 sg13_lv_nmos w=0.15u l=20u
 
 * R1 replica, 13 units at 1 V, for I = V_R1 / R1
 vr1 r1rep_top 0 1

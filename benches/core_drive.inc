@@ -20,6 +20,11 @@ rth3 th3 th3p 1k
 
 xdut vdd 0 tc0 tc1 tc2 tc3 th0 th1 th2 th3 tap_cold tap_hot nbias lastemp_core
 
+* Without a hint the operating point at cross failed gmin stepping and was
+* still source stepping after three minutes. It starts from a released
+* injector instead.
+.nodeset v(xdut.sense)=0
+
 * comparator gates as load
 ccold tap_cold 0 100f
 chot  tap_hot  0 100f

@@ -24,15 +24,39 @@ xr8 n7  top sub rhigh w=2u l=11u
 .ends lastemp_rseg8
 
 * ------------------------------------------------------------------------------
+* Eight pairs of rhigh units in series
+* ------------------------------------------------------------------------------
+* The strings run at twice the unit current through two units in parallel,
+* so a tap's source resistance into the comparator gate is halved.
+.subckt lastemp_rpair8 top bot sub
+xr1a bot n1  sub rhigh w=2u l=11u
+xr1b bot n1  sub rhigh w=2u l=11u
+xr2a n1  n2  sub rhigh w=2u l=11u
+xr2b n1  n2  sub rhigh w=2u l=11u
+xr3a n2  n3  sub rhigh w=2u l=11u
+xr3b n2  n3  sub rhigh w=2u l=11u
+xr4a n3  n4  sub rhigh w=2u l=11u
+xr4b n3  n4  sub rhigh w=2u l=11u
+xr5a n4  n5  sub rhigh w=2u l=11u
+xr5b n4  n5  sub rhigh w=2u l=11u
+xr6a n5  n6  sub rhigh w=2u l=11u
+xr6b n5  n6  sub rhigh w=2u l=11u
+xr7a n6  n7  sub rhigh w=2u l=11u
+xr7b n6  n7  sub rhigh w=2u l=11u
+xr8a n7  top sub rhigh w=2u l=11u
+xr8b n7  top sub rhigh w=2u l=11u
+.ends lastemp_rpair8
+
+* ------------------------------------------------------------------------------
 * Trim bit buffer
 * ------------------------------------------------------------------------------
 * The pin drives one small gate and the multiplexer sees only local levels.
 * The inverters are half of inv_x1 (3.0 fF of input, sizing tables, section 7)
 * and carry static levels only.
 .subckt lastemp_trimbuf vdd vss pin bit bitn bias
-* The pull-down copies nbias at a twelfth of xnb's W/L. Driven high it sinks
-* 6.5 to 40 nA, and it holds an open pin leaking 1 GOhm to vdd at 7 mV or
-* less (core bench, every corner).
+* The pull-down copies pdbias, which runs at nbias density, at a twelfth
+* of xnb's W/L. Driven high it sinks 16 to 55 nA, and it holds an open pin
+* leaking 1 GOhm to vdd at 2.7 mV or less (core bench, every corner).
 xpd pin  bias vss vss sg13_lv_nmos w=1u l=12u
 xn1 bitn pin vss vss sg13_lv_nmos w=0.3u l=0.13u   ; minimum size
 xp1 bitn pin vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -126,24 +150,27 @@ xrs4 rs3   rs4   vss rhigh w=2u l=11u
 xrs5 rs4   rs5   vss rhigh w=2u l=11u
 xrs6 rs5   vss   vss rhigh w=2u l=11u
 
-* PMOS mirrors, 1:1
-* 112 um2 a device for 0.21 mV of threshold sigma (sizing tables, section 8).
-* 0.50 uA at tt and 27 C gives gm/ID 17.5 and 58 mV of overdrive, and at
-* cross, 1.02 V and 90 C 103 mV (core bench, cross). The diode has a cascode
-* of its own, so every mirror device sees the drain voltage that pcas sets
-* and the ratio holds over the supply (design failures, section 1.9).
+* PMOS mirrors, 1:1 into the pair, 2:1 into each string
+* 112 um2 a unit for 0.21 mV of threshold sigma (sizing tables, section 8).
+* 0.50 uA a unit at tt and 27 C gives gm/ID 17.5 and 58 mV of overdrive, and
+* at cross, 1.02 V and 90 C 103 mV (core bench, cross). The string outputs
+* are two units each, so that each string runs at 2 I and a tap's source
+* resistance into the comparator gate is halved (design failures, section
+* 1.13). The diode has a cascode of its own, so every mirror device sees
+* the drain voltage that pcas sets and the ratio holds over the supply
+* (design failures, section 1.9).
 xm3  d3   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
 xm4  d4   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
-xm5h dh   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
-xm5c dc   pg   vdd vdd sg13_lv_pmos w=14u l=8u ng=2
+xm5h dh   pg   vdd vdd sg13_lv_pmos w=28u l=8u ng=4
+xm5c dc   pg   vdd vdd sg13_lv_pmos w=28u l=8u ng=4
 
 * PMOS cascodes
 * Near weak inversion (gm/ID 25, core bench, tt), so they take little of
 * the 1.02 V supply.
 xp3  pg   pcas d3  vdd sg13_lv_pmos w=28u l=4u ng=4
 xp4  dr1  pcas d4  vdd sg13_lv_pmos w=28u l=4u ng=4
-xp5h h117 pcas dh  vdd sg13_lv_pmos w=28u l=4u ng=4
-xp5c c150 pcas dc  vdd sg13_lv_pmos w=28u l=4u ng=4
+xp5h h117 pcas dh  vdd sg13_lv_pmos w=56u l=4u ng=8
+xp5c c150 pcas dc  vdd sg13_lv_pmos w=56u l=4u ng=8
 
 * level shift for the M1 gate
 * A short follower, for its 0.4 V threshold (sizing tables, section 4),
@@ -183,22 +210,37 @@ xsb  pcas nbias vss vss sg13_lv_nmos w=6u l=6u
 xm7 nbias pg    vdd vdd sg13_lv_pmos w=4u l=8u
 xnb nbias nbias vss vss sg13_lv_nmos w=6u l=6u
 
+* trim pull-down bias
+* A leg of its own at nbias density, so that a pin edge, which couples
+* about 0.1 pC through the pull-down gates, cannot kick nbias and with it
+* the follower sink, ng and the taps (design failures, section 1.14).
+xm9  pdbias pg     vdd vdd sg13_lv_pmos w=1u   l=8u    ; a quarter of xm7
+xnpd pdbias pdbias vss vss sg13_lv_nmos w=1.5u l=6u    ; a quarter of xnb
+
 * supply-ramp holds
 * pcas starts low, so the cascodes conduct while the supply ramps, and pg
 * follows vdd, so the mirrors stay off until the injector turns them on.
-xcpc pcas vss cap_cmim w=26u l=26u
-xcpg pg   vdd cap_cmim w=26u l=26u
+* pcas must stay below its final value until the core has settled, because
+* a high pcas pushes the mirrors towards triode and pg below its final
+* value. 46u x 46u does so at tt and 27 C, where 26u x 26u let the taps
+* overshoot by 3.6 % (core-only transient). 13u x 13u on pg is enough to
+* hold the mirrors off and lets pg follow the pair sooner (design failures,
+* section 1.11).
+xcpc pcas vss cap_cmim w=46u l=46u
+xcpg pg   vdd cap_cmim w=13u l=13u
 
 * start-up
 * The injector moves charge from pg to dr1 until the nbias copy (xsn, twice
 * xnb) outruns the pull-up, so the mirrors turn on and dr1 rises with them.
-* Injecting into ng instead drove the pair ahead of dr1, and the taps
-* overshot by 100 to 180 % (design failures, section 1.11). Running, its
-* source sits at dr1, so it injects 0.0002 % of I or less at 80 C at the
+* Its current flows through the mirror diode, so a long injector keeps pg
+* from falling below its final value while it runs (design failures,
+* section 1.11). Injecting into ng instead drove the pair ahead of dr1, and
+* injecting from vdd left the core off at tt and -40 C. Running, its source
+* sits at dr1, so it injects 0.0002 % of I or less at 80 C at the
 * off-current limit (core bench, every corner).
-xpu  sense vss   vdd vdd sg13_lv_pmos w=0.15u l=40u   ; 0.14 uA at 27 C in strong inversion
-xsn  sense nbias vss vss sg13_lv_nmos w=12u l=6u ng=2
-xinj pg    sense dr1 vss sg13_lv_nmos w=0.15u l=10u
+xpu  sense vss   vdd vdd sg13_lv_pmos w=0.15u l=40u       ; 0.14 uA at 27 C in strong inversion
+xsn  sense nbias vss vss sg13_lv_nmos w=12u   l=6u ng=2   ; twice xnb, holds sense low once running
+xinj pg    sense dr1 vss sg13_lv_nmos w=0.15u l=20u       ; 40u gave 0.64 % at cross and 74 C and 19 us at slow and -40 C
 
 * wire loads
 cw_pg    pg       vss 10f
@@ -212,90 +254,133 @@ cw_tc    tap_cold vss 10f
 cw_h117  h117     vss 5f
 cw_c150  c150     vss 5f
 
-* hot string, 117 units
-xsh01 h008 vss vss lastemp_rseg8
-xsh02 h016 h008 vss lastemp_rseg8
-xsh03 h024 h016 vss lastemp_rseg8
-xsh04 h032 h024 vss lastemp_rseg8
-xsh05 h040 h032 vss lastemp_rseg8
-xsh06 h048 h040 vss lastemp_rseg8
-xsh07 h056 h048 vss lastemp_rseg8
-xsh08 h064 h056 vss lastemp_rseg8
-xsh09 h072 h064 vss lastemp_rseg8
-xsh10 h080 h072 vss lastemp_rseg8
-xsh11 h088 h080 vss lastemp_rseg8
-xsh12 h096 h088 vss lastemp_rseg8
-xrh097 h097 h096 vss rhigh w=2u l=11u
-xrh098 h098 h097 vss rhigh w=2u l=11u
-xrh099 h099 h098 vss rhigh w=2u l=11u
-xrh100 h100 h099 vss rhigh w=2u l=11u
-xrh101 h101 h100 vss rhigh w=2u l=11u
-xrh102 h102 h101 vss rhigh w=2u l=11u
-xrh103 h103 h102 vss rhigh w=2u l=11u
-xrh104 h104 h103 vss rhigh w=2u l=11u
-xrh105 h105 h104 vss rhigh w=2u l=11u
-xrh106 h106 h105 vss rhigh w=2u l=11u
-xrh107 h107 h106 vss rhigh w=2u l=11u
-xrh108 h108 h107 vss rhigh w=2u l=11u
-xrh109 h109 h108 vss rhigh w=2u l=11u
-xrh110 h110 h109 vss rhigh w=2u l=11u
-xrh111 h111 h110 vss rhigh w=2u l=11u
-xrh112 h112 h111 vss rhigh w=2u l=11u
-xrh113 h113 h112 vss rhigh w=2u l=11u
-xrh114 h114 h113 vss rhigh w=2u l=11u
-xrh115 h115 h114 vss rhigh w=2u l=11u
-xrh116 h116 h115 vss rhigh w=2u l=11u
-xrh117 h117 h116 vss rhigh w=2u l=11u
+* hot string, 117 unit pairs
+xsh01 h008 vss vss lastemp_rpair8
+xsh02 h016 h008 vss lastemp_rpair8
+xsh03 h024 h016 vss lastemp_rpair8
+xsh04 h032 h024 vss lastemp_rpair8
+xsh05 h040 h032 vss lastemp_rpair8
+xsh06 h048 h040 vss lastemp_rpair8
+xsh07 h056 h048 vss lastemp_rpair8
+xsh08 h064 h056 vss lastemp_rpair8
+xsh09 h072 h064 vss lastemp_rpair8
+xsh10 h080 h072 vss lastemp_rpair8
+xsh11 h088 h080 vss lastemp_rpair8
+xsh12 h096 h088 vss lastemp_rpair8
+xrh097a h097 h096 vss rhigh w=2u l=11u
+xrh097b h097 h096 vss rhigh w=2u l=11u
+xrh098a h098 h097 vss rhigh w=2u l=11u
+xrh098b h098 h097 vss rhigh w=2u l=11u
+xrh099a h099 h098 vss rhigh w=2u l=11u
+xrh099b h099 h098 vss rhigh w=2u l=11u
+xrh100a h100 h099 vss rhigh w=2u l=11u
+xrh100b h100 h099 vss rhigh w=2u l=11u
+xrh101a h101 h100 vss rhigh w=2u l=11u
+xrh101b h101 h100 vss rhigh w=2u l=11u
+xrh102a h102 h101 vss rhigh w=2u l=11u
+xrh102b h102 h101 vss rhigh w=2u l=11u
+xrh103a h103 h102 vss rhigh w=2u l=11u
+xrh103b h103 h102 vss rhigh w=2u l=11u
+xrh104a h104 h103 vss rhigh w=2u l=11u
+xrh104b h104 h103 vss rhigh w=2u l=11u
+xrh105a h105 h104 vss rhigh w=2u l=11u
+xrh105b h105 h104 vss rhigh w=2u l=11u
+xrh106a h106 h105 vss rhigh w=2u l=11u
+xrh106b h106 h105 vss rhigh w=2u l=11u
+xrh107a h107 h106 vss rhigh w=2u l=11u
+xrh107b h107 h106 vss rhigh w=2u l=11u
+xrh108a h108 h107 vss rhigh w=2u l=11u
+xrh108b h108 h107 vss rhigh w=2u l=11u
+xrh109a h109 h108 vss rhigh w=2u l=11u
+xrh109b h109 h108 vss rhigh w=2u l=11u
+xrh110a h110 h109 vss rhigh w=2u l=11u
+xrh110b h110 h109 vss rhigh w=2u l=11u
+xrh111a h111 h110 vss rhigh w=2u l=11u
+xrh111b h111 h110 vss rhigh w=2u l=11u
+xrh112a h112 h111 vss rhigh w=2u l=11u
+xrh112b h112 h111 vss rhigh w=2u l=11u
+xrh113a h113 h112 vss rhigh w=2u l=11u
+xrh113b h113 h112 vss rhigh w=2u l=11u
+xrh114a h114 h113 vss rhigh w=2u l=11u
+xrh114b h114 h113 vss rhigh w=2u l=11u
+xrh115a h115 h114 vss rhigh w=2u l=11u
+xrh115b h115 h114 vss rhigh w=2u l=11u
+xrh116a h116 h115 vss rhigh w=2u l=11u
+xrh116b h116 h115 vss rhigh w=2u l=11u
+xrh117a h117 h116 vss rhigh w=2u l=11u
+xrh117b h117 h116 vss rhigh w=2u l=11u
 
-* cold string, 150 units
-xsc01 c008 vss vss lastemp_rseg8
-xsc02 c016 c008 vss lastemp_rseg8
-xsc03 c024 c016 vss lastemp_rseg8
-xsc04 c032 c024 vss lastemp_rseg8
-xsc05 c040 c032 vss lastemp_rseg8
-xsc06 c048 c040 vss lastemp_rseg8
-xsc07 c056 c048 vss lastemp_rseg8
-xsc08 c064 c056 vss lastemp_rseg8
-xsc09 c072 c064 vss lastemp_rseg8
-xsc10 c080 c072 vss lastemp_rseg8
-xsc11 c088 c080 vss lastemp_rseg8
-xsc12 c096 c088 vss lastemp_rseg8
-xsc13 c104 c096 vss lastemp_rseg8
-xsc14 c112 c104 vss lastemp_rseg8
-xsc15 c120 c112 vss lastemp_rseg8
-xsc16 c128 c120 vss lastemp_rseg8
-xrc129 c129 c128 vss rhigh w=2u l=11u
-xrc130 c130 c129 vss rhigh w=2u l=11u
-xrc131 c131 c130 vss rhigh w=2u l=11u
-xrc132 c132 c131 vss rhigh w=2u l=11u
-xrc133 c133 c132 vss rhigh w=2u l=11u
-xrc134 c134 c133 vss rhigh w=2u l=11u
-xrc135 c135 c134 vss rhigh w=2u l=11u
-xrc136 c136 c135 vss rhigh w=2u l=11u
-xrc137 c137 c136 vss rhigh w=2u l=11u
-xrc138 c138 c137 vss rhigh w=2u l=11u
-xrc139 c139 c138 vss rhigh w=2u l=11u
-xrc140 c140 c139 vss rhigh w=2u l=11u
-xrc141 c141 c140 vss rhigh w=2u l=11u
-xrc142 c142 c141 vss rhigh w=2u l=11u
-xrc143 c143 c142 vss rhigh w=2u l=11u
-xrc144 c144 c143 vss rhigh w=2u l=11u
-xrc145 c145 c144 vss rhigh w=2u l=11u
-xrc146 c146 c145 vss rhigh w=2u l=11u
-xrc147 c147 c146 vss rhigh w=2u l=11u
-xrc148 c148 c147 vss rhigh w=2u l=11u
-xrc149 c149 c148 vss rhigh w=2u l=11u
-xrc150 c150 c149 vss rhigh w=2u l=11u
+* cold string, 150 unit pairs
+xsc01 c008 vss vss lastemp_rpair8
+xsc02 c016 c008 vss lastemp_rpair8
+xsc03 c024 c016 vss lastemp_rpair8
+xsc04 c032 c024 vss lastemp_rpair8
+xsc05 c040 c032 vss lastemp_rpair8
+xsc06 c048 c040 vss lastemp_rpair8
+xsc07 c056 c048 vss lastemp_rpair8
+xsc08 c064 c056 vss lastemp_rpair8
+xsc09 c072 c064 vss lastemp_rpair8
+xsc10 c080 c072 vss lastemp_rpair8
+xsc11 c088 c080 vss lastemp_rpair8
+xsc12 c096 c088 vss lastemp_rpair8
+xsc13 c104 c096 vss lastemp_rpair8
+xsc14 c112 c104 vss lastemp_rpair8
+xsc15 c120 c112 vss lastemp_rpair8
+xsc16 c128 c120 vss lastemp_rpair8
+xrc129a c129 c128 vss rhigh w=2u l=11u
+xrc129b c129 c128 vss rhigh w=2u l=11u
+xrc130a c130 c129 vss rhigh w=2u l=11u
+xrc130b c130 c129 vss rhigh w=2u l=11u
+xrc131a c131 c130 vss rhigh w=2u l=11u
+xrc131b c131 c130 vss rhigh w=2u l=11u
+xrc132a c132 c131 vss rhigh w=2u l=11u
+xrc132b c132 c131 vss rhigh w=2u l=11u
+xrc133a c133 c132 vss rhigh w=2u l=11u
+xrc133b c133 c132 vss rhigh w=2u l=11u
+xrc134a c134 c133 vss rhigh w=2u l=11u
+xrc134b c134 c133 vss rhigh w=2u l=11u
+xrc135a c135 c134 vss rhigh w=2u l=11u
+xrc135b c135 c134 vss rhigh w=2u l=11u
+xrc136a c136 c135 vss rhigh w=2u l=11u
+xrc136b c136 c135 vss rhigh w=2u l=11u
+xrc137a c137 c136 vss rhigh w=2u l=11u
+xrc137b c137 c136 vss rhigh w=2u l=11u
+xrc138a c138 c137 vss rhigh w=2u l=11u
+xrc138b c138 c137 vss rhigh w=2u l=11u
+xrc139a c139 c138 vss rhigh w=2u l=11u
+xrc139b c139 c138 vss rhigh w=2u l=11u
+xrc140a c140 c139 vss rhigh w=2u l=11u
+xrc140b c140 c139 vss rhigh w=2u l=11u
+xrc141a c141 c140 vss rhigh w=2u l=11u
+xrc141b c141 c140 vss rhigh w=2u l=11u
+xrc142a c142 c141 vss rhigh w=2u l=11u
+xrc142b c142 c141 vss rhigh w=2u l=11u
+xrc143a c143 c142 vss rhigh w=2u l=11u
+xrc143b c143 c142 vss rhigh w=2u l=11u
+xrc144a c144 c143 vss rhigh w=2u l=11u
+xrc144b c144 c143 vss rhigh w=2u l=11u
+xrc145a c145 c144 vss rhigh w=2u l=11u
+xrc145b c145 c144 vss rhigh w=2u l=11u
+xrc146a c146 c145 vss rhigh w=2u l=11u
+xrc146b c146 c145 vss rhigh w=2u l=11u
+xrc147a c147 c146 vss rhigh w=2u l=11u
+xrc147b c147 c146 vss rhigh w=2u l=11u
+xrc148a c148 c147 vss rhigh w=2u l=11u
+xrc148b c148 c147 vss rhigh w=2u l=11u
+xrc149a c149 c148 vss rhigh w=2u l=11u
+xrc149b c149 c148 vss rhigh w=2u l=11u
+xrc150a c150 c149 vss rhigh w=2u l=11u
+xrc150b c150 c149 vss rhigh w=2u l=11u
 
 * trim bits
-xbc0 vdd vss tc0 bc0 bc0n nbias lastemp_trimbuf
-xbc1 vdd vss tc1 bc1 bc1n nbias lastemp_trimbuf
-xbc2 vdd vss tc2 bc2 bc2n nbias lastemp_trimbuf
-xbc3 vdd vss tc3 bc3 bc3n nbias lastemp_trimbuf
-xbh0 vdd vss th0 bh0 bh0n nbias lastemp_trimbuf
-xbh1 vdd vss th1 bh1 bh1n nbias lastemp_trimbuf
-xbh2 vdd vss th2 bh2 bh2n nbias lastemp_trimbuf
-xbh3 vdd vss th3 bh3 bh3n nbias lastemp_trimbuf
+xbc0 vdd vss tc0 bc0 bc0n pdbias lastemp_trimbuf
+xbc1 vdd vss tc1 bc1 bc1n pdbias lastemp_trimbuf
+xbc2 vdd vss tc2 bc2 bc2n pdbias lastemp_trimbuf
+xbc3 vdd vss tc3 bc3 bc3n pdbias lastemp_trimbuf
+xbh0 vdd vss th0 bh0 bh0n pdbias lastemp_trimbuf
+xbh1 vdd vss th1 bh1 bh1n pdbias lastemp_trimbuf
+xbh2 vdd vss th2 bh2 bh2n pdbias lastemp_trimbuf
+xbh3 vdd vss th3 bh3 bh3n pdbias lastemp_trimbuf
 
 * cold multiplexer, code k selects c135 + k
 xmc vdd vss bc0 bc0n bc1 bc1n bc2 bc2n bc3 bc3n

@@ -212,8 +212,7 @@ of 64u x 4u in 8 um fingers (W/L 16) give 1.1750 (tt), 1.1781 (cross,
 ---------------------------------------------------------------
 
 The core must rise to its final taps from below with at most 0.3 %
-overshoot and settle within 1 % by 5 us at every corner. It does so only
-from 65 C up. The first start-up of the revised core (injector from ``pg``
+overshoot and settle within 1 % by 5 us at every corner. The first start-up of the revised core (injector from ``pg``
 to ``ng``, sense on ``vcas``, 4.4 pF on ``dr1``) overshot by 63 % at tt and
 74 C and settled in 11.4 us (``signoff sim signoff/lastemp_guard.toml
 powerup``). In the trim transient of the trip bench the taps were still
@@ -253,9 +252,7 @@ the core. With 1.1 pF on ``dr1`` and the faster follower the core settled
 sooner at slow and -40 C (6.4 us), but the hot tap overshot at cross and
 74 C, ``hot_ok`` latched and the flag never became valid in 40 us, so that
 variant was dropped. A larger ``xsn`` or a longer injector did not lower the
-overshoot at -40 C.
-
-The power-up bench gives the following on the core as it stands.
+overshoot at -40 C. With that core the power-up bench gave the following.
 
 =========  ======  ==========  ==========  =======
 Corner     Temp    Overshoot   Settling    t_valid
@@ -277,17 +274,106 @@ fast       74 C    0.04 %      4.2 us      7.5 us
 fast       125 C   0.005 %     5.7 us      5.7 us
 =========  ======  ==========  ==========  =======
 
-The overshoot left below 65 C comes from ``dr1`` overcharging while the
-injector runs. Cold, the injector and the pull-up are strongest, and ``dr1``
-passes its final value before the sense releases. The slow settling at
-slow and 125 C is the final approach from below, stretched by the beta
+The overshoot left below 65 C came from ``dr1`` overcharging while the
+injector ran. The sense node released late, when the pair was already past
+its final current, and the injector's own current, drawn from ``pg``, drove
+the mirrors above their final current while it ran. The slow settling at
+slow and 125 C was the final approach from below, stretched by the beta
 multiplier's own loop gain (0.60 in the loop bench). That gain comes from
 the source resistor, which both branches share: by hand calculation it is
 (1 + r_s)/(1 + r_s + ln K) with r_s the source resistor's drop over UT,
-0.65 with six units and 0.32 without them. Without it the follower sink
-loses its headroom at fast and 125 C, so a shorter source resistor or a
-separate sink bias is the next step, together with an injector whose
-current follows the core's.
+0.65 with six units and 0.32 without them.
+
+The tap's source resistance into the comparator also filtered the taps.
+An AC run of the whole circuit at slow and 125 C gives 1.19 MOhm and a
+45 kHz corner at the cold tap (3.0 pF), so a tail of 3.5 us. With the
+strings at twice the current (section 1.13) the taps follow the core
+current more closely, and the core's own overshoot showed in full: 41.6 %
+at tt and -40 C, 106 % at fast and -40 C, and 4.6 % at cross and 74 C,
+where ``hot_ok`` latched and the flag never became valid in 40 us.
+
+Core-only transients (100 fF on each tap) then tried the following, with
+the strings at twice the current. Each figure is the worst overshoot of
+the two taps and the 1 % settling from the start of the ramp.
+
+================================================  ============  ============  ============  ============
+Variant                                           tt, -40 C     fast, -40 C   cross, 74 C   slow, 125 C
+================================================  ============  ============  ============  ============
+injector released by the nbias copy only          46 %          118 %         4.7 %         0.01 %
+                                                  8.8 us        6.8 us        8.6 us        11.0 us
+ng sense (xdet) 4u x 1u added                     29 %          53 %          3.5 %         0.01 %
+the same, 13u x 13u on ``pg``                     18 %          53 %          3.0 %         0.02 %
+the same, 13u x 13u on ``pcas``                   109 %         206 %         1.3 %         0.00 %
+the same, 46u x 46u on ``pcas``                   24 %          56 %          0.23 %        0.06 %
+                                                  5.1 us        5.1 us        7.1 us        11.9 us
+injector from vdd instead of ``pg``               core off      240 %         3.7 %         0.07 %
+ng sense 16u x 1u                                 16 %          27 %          0.47 %        0.07 %
+injector 0.15u x 40u                              0.04 %        0.00 %        1.2 %         0.07 %
+                                                  10.1 us       6.7 us        12.6 us       12.7 us
+ng sense 8u x 4u, injector 0.15u x 20u,           0.00 %        23 %          0.34 %        0.05 %
+pull-up 0.15u x 20u (core off at slow, -40 C)
+ng sense 8u x 4u, injector 0.15u x 40u,           0.02 %        9.0 %         0.56 %        0.04 %
+pull-up 0.3u x 20u                                8.9 us        3.7 us        8.6 us        10.5 us
+no ng sense, injector 0.15u x 40u                 0.03 %        27 %          0.75 %        0.07 %
+                                                  9.3 us        6.0 us        9.4 us        12.1 us
+no ng sense, injector 0.15u x 20u                 0.00 %        58 %          0.40 %        0.06 %
+                                                  6.7 us        5.6 us        8.0 us        11.5 us
+================================================  ============  ============  ============  ============
+
+A smaller hold capacitor on ``pcas`` let ``pcas`` rise above its final
+value as the core came up, so the mirrors neared triode and ``pg`` went
+low. The ng sense with a 1 um channel leaked enough at 125 C to keep the
+sense node below 0.25 V, so the injector never ran there and the core rose
+only on the hold capacitors. The pull-up and the injector length also
+decide whether the core starts at all at slow and -40 C.
+
+The ng sense (8u x 4u, with a 0.3u x 20u pull-up and a 0.15u x 40u
+injector) gave the best power-up: on the power-up bench 0.02 % (tt,
+-40 C), 4.9 % (fast, -40 C), 2.1 % (cross, -40 C) and 0.50 % (cross, 74 C),
+with t_valid from 4.1 to 18.4 us. But its loop through the injector made
+the core bench's operating point fail at cross and slow (gmin stepping
+failed and source stepping ran for minutes), and a nodeset on the sense
+node mended cross only, so it was dropped. The loop bench gave 56.1 to
+63.2 degrees with it.
+
+Without the ng sense the power-up bench gave, with a 0.15u x 40u injector,
+0.64 % (cross, 74 C), 2.2 % (cross, -40 C), 25 % (fast, -40 C) and a t_valid
+of 19.0 us at slow and -40 C, close to the 20 us limit. The core uses a
+0.15u x 20u injector, for which the power-up bench gives the following.
+Every point becomes valid within 20 us (17.3 us at worst), but the
+overshoot is still above 0.3 % at tt and -40 C, at fast up to 27 C and on
+the cross corner up to 86 C, and only fast at 27 C settles by 5 us. Against
+the core before these changes the overshoot fell from 19.4 to 3.2 % (tt,
+-40 C), 62 to 48 % (fast, -40 C) and 7.0 to 0.03 % (tt, 27 C), and the
+settling at slow and 125 C from 15.2 to 13.8 us. Reaching 5 us needs both a faster approach of the beta multiplier (a
+shorter source resistor with a separate sink bias for the follower) and a
+release of the injector that tracks the final current, without a DC loop
+that the operating point cannot solve.
+
+=========  ======  ==========  ==========  =======
+Corner     Temp    Overshoot   Settling    t_valid
+=========  ======  ==========  ==========  =======
+tt         -40 C   3.15 %      5.4 us      5.4 us
+tt         27 C    0.03 %      7.2 us      10.6 us
+tt         74 C    0.03 %      7.9 us      10.1 us
+tt         86 C    0.01 %      8.2 us      8.6 us
+tt         125 C   0.02 %      8.9 us      8.9 us
+cross      -40 C   0.87 %      11.2 us     11.2 us
+cross      27 C    0.51 %      10.0 us     11.0 us
+cross      74 C    0.35 %      8.7 us      9.8 us
+cross      86 C    0.35 %      8.9 us      8.9 us
+cross      125 C   0.21 %      11.1 us     11.1 us
+slow       -40 C   0.13 %      15.8 us     15.8 us
+slow       27 C    0.08 %      13.4 us     17.3 us
+slow       74 C    0.07 %      11.7 us     16.4 us
+slow       86 C    0.06 %      11.8 us     12.5 us
+slow       125 C   0.05 %      13.8 us     13.8 us
+fast       -40 C   47.8 %      6.2 us      6.2 us
+fast       27 C    3.21 %      3.6 us      7.8 us
+fast       74 C    0.02 %      6.4 us      8.3 us
+fast       86 C    0.01 %      6.8 us      7.0 us
+fast       125 C   0.01 %      6.1 us      6.1 us
+=========  ======  ==========  ==========  =======
 
 1.12 Hot tap sigma above 0.7 % (open)
 -------------------------------------
@@ -302,17 +388,41 @@ hot tap ratio at cross moved to 0.31 % from tt and the core settled later
 at power-up, so the sizes were kept. More area on ``pg`` and ``ng`` slows
 the power-up of section 1.11 in proportion.
 
-1.13 Trip bench steps after the tap re-centring (open)
-------------------------------------------------------
+1.13 Trip bench steps and trim settling after the tap re-centring
+-----------------------------------------------------------------
 
 The taps now sit at 143 units (cold, code 8) and 109 units (hot, code 8) of
 their strings, so one code is 1/143 and 1/109 of the mid-scale tap. The trip
-bench still holds the code law to one unit at 125 and 94 units, so it
-prints 1.21 % at tt and 1.19 % at cross. The same trim readings give 0.043 %
-(tt) and 0.025 % (cross) against the new steps. The trim readings move
-0.030 % (tt) and 0.022 % (cross) in the last fifth of their slots, against
-0.02 %. Each tap's source resistance (up to 1.1 MOhm of string) into the
-comparator's 3 pF of gate sets a settling time near the 3 us slot.
+bench still held the code law to one unit at 125 and 94 units, so it
+printed 1.21 % at tt and 1.19 % at cross. The same trim readings give 0.043 %
+(tt) and 0.025 % (cross) against the new steps.
+
+The trim readings moved 0.030 % (tt) and 0.022 % (cross) in the last fifth
+of their 3 us slots, against 0.02 %. Every one-unit step moved by about the
+same share (0.021 to 0.027 % cold, 0.015 to 0.022 % hot), which fits a
+single time constant of about 0.83 us on the cold tap and 0.63 us on the
+hot tap, in the ratio of their string resistances (143 and 109 units). That
+is the tap's source resistance (1.13 MOhm at 27 C) into about 0.7 pF, most
+of it the comparator's input pair. A separate bias leg for the trim
+pull-downs (section 1.14) brought tt only to 0.027 %. Each string now runs
+at 2 I through unit pairs from a mirror output of two units, which halves
+the source resistance, and the trip bench reads 0.0055 % (tt) and 0.0023 %
+(cross). The power at tt and 27 C rose from 6.90 to 8.16 uW (power-up
+bench), and the taps follow the core current more closely at power-up
+(section 1.11).
+
+1.14 Pin edges kicked nbias through the trim pull-downs
+-------------------------------------------------------
+
+The eight pull-downs had their gates on ``nbias``. A pin edge couples about
+0.1 pC through a pull-down's gate (12 um2, whose channel splits between
+gate-drain and gate-source when the pin is low), and ``nbias`` also biases
+the follower sink, so each edge moved ``ng`` and the taps for a core
+settling time. The pull-downs now sit on a leg of their own (``xm9`` and
+``xnpd``, a quarter of ``xm7`` and ``xnb``) at the same density, so the
+pull-down current is unchanged (49 nA at cross, core bench). The trip
+bench's trim settling moved from 0.030 % to 0.027 % at tt, so the coupling
+was a small part of it (section 1.13).
 
 2. Comparator
 =============
