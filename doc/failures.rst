@@ -388,6 +388,12 @@ hot tap ratio at cross moved to 0.31 % from tt and the core settled later
 at power-up, so the sizes were kept. More area on ``pg`` and ``ng`` slows
 the power-up of section 1.11 in proportion.
 
+With each string fed by two mirror units (section 1.13) the hot string
+mirror counts for about 0.37 % by hand, and the same bench gives 0.818 %
+as the core stands (0.822 % with the ng sense of section 1.11), still above
+0.7 %. The pair and M4 against M3 are left, and both add gate area on
+``ng`` or ``pg`` that the power-up cannot spare yet.
+
 1.13 Trip bench steps and trim settling after the tap re-centring
 -----------------------------------------------------------------
 
