@@ -52,6 +52,10 @@ rth3  th3 trim_one 1k
 
 xdut vdd 0 tc0 tc1 tc2 tc3 th0 th1 th2 th3 tap_cold tap_hot nbias {extra} {cell}
 
+* Without a hint the operating point at slow was still stepping after two
+* minutes. It starts from a released injector instead.
+.nodeset v(xdut.sense)=0
+
 * next stages
 ccold tap_cold 0 3p
 chot  tap_hot  0 3p
