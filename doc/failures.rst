@@ -334,7 +334,9 @@ with t_valid from 4.1 to 18.4 us. But its loop through the injector made
 the core bench's operating point fail at cross and slow (gmin stepping
 failed and source stepping ran for minutes), and a nodeset on the sense
 node mended cross only, so it was dropped. The loop bench gave 56.1 to
-63.2 degrees with it.
+63.2 degrees with it. The core without it stalled in the same way at cross
+and in the loop bench at slow, and there the nodeset (a released injector)
+solves every corner, so the core and loop benches now carry it.
 
 Without the ng sense the power-up bench gave, with a 0.15u x 40u injector,
 0.64 % (cross, 74 C), 2.2 % (cross, -40 C), 25 % (fast, -40 C) and a t_valid
