@@ -180,9 +180,9 @@ xsf vdd dr1   ng  vss sg13_lv_nmos w=2u l=0.13u
 xsk ng  nbias vss vss sg13_lv_nmos w=36u l=6u ng=6
 
 * dominant pole of M1's loop
-* 2.2 pF gives 57.6 to 64.0 degrees at every corner (loop bench). 4.4 pF gave 64
-* to 69 degrees but doubled the settling at power-up (design failures,
-* section 1.11).
+* 2.2 pF gives 57.6 to 64.0 degrees at every corner (loop bench). 4.4 pF
+* gave 64 to 69 degrees but doubled the settling at power-up (design
+* failures, section 1.11).
 xcd1 dr1 vss cap_cmim w=27u l=27u
 xcd2 dr1 vss cap_cmim w=27u l=27u
 
