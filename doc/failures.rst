@@ -55,8 +55,8 @@ device now watches ``vcas``, which rises only when the mirrors carry current,
 and the injector is 1 um wide. The core settles within 1 % in 6.5 us at tt and
 10.1 us at ss, 125 C, 1.08 V.
 
-1.5 Reworked core not landed (open)
------------------------------------
+1.5 Reworked core not landed
+----------------------------
 
 A reworked core was designed against R3.1 and simulated with its own block
 benches (``signoff sim`` of its core and start-up benches at tt, slow and
@@ -103,8 +103,10 @@ same width in 10 um fingers (an 80 um PMOS finger carried 4.9 nA/um against
 The first-cut core's 48 um pair and the comparator's 40 um input pair are
 single fingers, so their sizes rest on suspect figures.
 
-1.6 M1's loop has 16 degrees of phase margin (open)
----------------------------------------------------
+The revised core of section 1.9 replaces the first-cut core.
+
+1.6 M1's loop had 16 degrees of phase margin
+--------------------------------------------
 
 The loop bench (``signoff sim signoff/lastemp_guard.toml loop``, tt, slow and
 fast at -40, 27 and 125 C) finds M1's loop at 16.4 to 39.9 degrees, worst at
@@ -131,6 +133,17 @@ a copy of the cell). The crossover is set by M1's transconductance into
 raised the pole. The best margin met without breaking the slow corner stays
 43.4 degrees at 1.2 pF, whose slow-corner trim and start-up were not run.
 
+The revised core of section 1.9 closes this note. Its M1 loop has a 2.2 pF
+kit capacitor from ``dr1`` to vss as the dominant pole and a follower at
+about 1.6 times M1's transconductance. The loop bench (``signoff sim
+signoff/lastemp_guard.toml loop``) finds 58.97 to 61.10 degrees at tt, 58.61
+to 59.10 at cross, 61.91 to 62.55 at slow and 56.38 to 63.01 at fast, at -40,
+27 and 125 C (56.39 to 63.04 at fast with the start-up of section 1.11 in
+place). With 4.4 pF the margin was 64.0 to 69.5 degrees, but the core then
+took twice as long to settle at power-up. 1.1 pF gave 44.3 degrees at fast
+and -40 C, and 57.2 to 64.0 degrees with the follower at twice the current,
+which the power-up of section 1.11 could not use.
+
 1.7 Trim pull-downs and power-up transients
 -------------------------------------------
 
@@ -149,6 +162,14 @@ The cause was a floating node in the comparator's start-up, not the flip's
 kick onto vref, and with it mended both runs pass with the pull-downs in
 (section 2.6).
 
+The revised core has the pull-downs again (1u x 12u from ``nbias``). The
+core bench reads 14.6 nA per pin driven high at tt, 6.5 nA at slow, 39.6 nA
+at fast and 31.5 nA at cross, and an open pin with 1 GOhm to vdd at 4.0 mV
+(tt), 6.8 mV (slow), 2.3 mV (fast) and 2.2 mV (cross), with both taps within
+0.0002 % of their 0000 values. Every power-up run of section 1.11, fast and
+-40 C included, ran to the end. The comparator's flip on ``vref`` was not met
+in those runs.
+
 1.8 Operating points against the sizing tables (open)
 -----------------------------------------------------
 
@@ -163,6 +184,259 @@ gives 0.244 mV of threshold sigma, 0.41 % of V_R1 at 27 C against the 0.35 %
 of the budget. The sizing tables have no off-current row for the 0.3u PMOS
 that every gate uses; the comments cite 2.40 nA/um, measured at ff and 125 C.
 No device was changed.
+
+1.9 The taps followed the supply through M2's cascode
+-----------------------------------------------------
+
+The first draft of the revised core moved both taps by 0.54 to 0.59 % from
+1.02 to 1.32 V at the cross corner (core bench, cross), against 0.1 %. V_R1
+moved by 0.52 %. M2's drain ``c2`` moved by 8 mV, because its NMOS cascode
+(``xc2``, 40u x 2u) has an intrinsic gain near 22 in the kit and its drain
+is the mirror gate, which follows vdd. M2 has an output conductance of
+0.84 /V of its current at L = 4 um, so its current moved by about 0.7 %.
+A second NMOS cascode does not fit under the mirror at 1.02 V. The M1
+cascode's gate is now a diode (``xcb1``) on ``c2``, fed by a one-fourteenth
+copy of the mirror current, so that ``c1`` follows ``c2`` and both pair
+devices see the same drain movement. V_R1 then moved by 0.1 % and the taps
+by 0.21 to 0.23 %. The rest came from the PMOS cascode bias: the sink of
+``pcas`` (``xsb``) sees the whole supply swing, so ``pcas`` moved 21 mV and
+with it the drains of the uncascoded outputs. The mirror diode now has a
+cascode of its own (``xp3``), so every mirror device sees the same drain
+voltage, and the taps move by 0.051 % (cross), 0.060 % (tt), 0.060 % (slow)
+and 0.094 % (fast).
+
+1.10 The hot tap ratio at cross
+-------------------------------
+
+With 48u x 4u pair units the hot tap ratio (80 C over 27 C) read 1.1808 at
+cross against 1.1771 at tt, 0.31 % apart (core bench). The bcs passives run
+a third more current, so M1 sits deeper in moderate inversion there. Units
+of 64u x 4u in 8 um fingers (W/L 16) give 1.1750 (tt), 1.1781 (cross,
++0.26 %), 1.1743 (slow, -0.06 %) and 1.1774 (fast, +0.20 %).
+
+1.11 Power-up overshoot and settling of the revised core (open)
+---------------------------------------------------------------
+
+The core must rise to its final taps from below with at most 0.3 %
+overshoot and settle within 1 % by 5 us at every corner. The first start-up of the revised core (injector from ``pg``
+to ``ng``, sense on ``vcas``, 4.4 pF on ``dr1``) overshot by 63 % at tt and
+74 C and settled in 11.4 us (``signoff sim signoff/lastemp_guard.toml
+powerup``). In the trim transient of the trip bench the taps were still
+moving 20 us after the ramp, so the code law read 2.09 % at tt and 1.28 %
+at cross and the trim readings moved 0.67 % (tt) and 0.38 % (cross) late in
+their slots.
+
+During the ramp ``pg`` lagged vdd and ``pcas`` sat near vdd, so the mirrors
+were on while their cascodes were off. When ``nbias`` pulled ``pcas`` down,
+the charge on the mirror drains and a low ``pg`` drove the strings at twice
+their final current. The sense on ``vcas`` released the injector at a few
+per cent of the final current, and the core then grew back slowly, because
+M4 alone charges ``dr1``.
+
+Core-only transients at tt and 74 C tried the following (overshoot, 1 %
+settling from the start of the ramp):
+
+=========================================================  =========  ========
+Variant                                                    Overshoot  Settling
+=========================================================  =========  ========
+first start-up                                             102 %      11.1 us
+1 pF from ``pg`` to vdd, sense on ``nbias``                111 %      6.6 us
+the same with 2.2 pF on ``dr1``                            111 %      6.0 us
+weaker injector (0.15u x 3u)                               108 %      6.2 us
+1 pF from ``pcas`` to vss as well                          100 %      6.0 us
+injector from ``pg`` to vss                                32 %       7.6 us
+no source resistor                                         37 %       6.2 us
+sense on a copy of M1's current                            79 %       6.4 us
+1.1 pF on ``dr1``, follower at twice the current           100 %      5.1 us
+injector from ``pg`` into ``dr1`` (0.15u x 10u), 2.2 pF    0.02 %     4.7 us
+=========================================================  =========  ========
+
+Injecting into ``ng`` drove the pair ahead of ``dr1``, so ``pg`` went far
+below its final value before the M1 loop could act. Injecting into ``dr1``
+lets the M1 loop carry the pair up with the mirrors. The last variant is in
+the core. With 1.1 pF on ``dr1`` and the faster follower the core settled
+sooner at slow and -40 C (6.4 us), but the hot tap overshot at cross and
+74 C, ``hot_ok`` latched and the flag never became valid in 40 us, so that
+variant was dropped. A larger ``xsn`` or a longer injector did not lower the
+overshoot at -40 C. With that core the power-up bench gave the following.
+
+=========  ======  ==========  ==========  =======
+Corner     Temp    Overshoot   Settling    t_valid
+=========  ======  ==========  ==========  =======
+tt         -40 C   19.4 %      8.2 us      8.2 us
+tt         27 C    7.0 %       6.8 us      10.6 us
+tt         74 C    0.03 %      5.8 us      10.1 us
+tt         86 C    0.07 %      6.5 us      7.6 us
+tt         125 C   0.0003 %    8.7 us      8.7 us
+cross      -40 C   0.88 %      9.2 us      9.2 us
+cross      74 C    0.23 %      7.5 us      9.8 us
+cross      86 C    0.17 %      8.3 us      8.3 us
+cross      125 C   0.0004 %    13.0 us     13.0 us
+slow       -40 C   0.002 %     14.0 us     14.0 us
+slow       74 C    0.02 %      10.3 us     16.4 us
+slow       125 C   0.0008 %    15.2 us     15.2 us
+fast       -40 C   62.3 %      6.9 us      6.9 us
+fast       74 C    0.04 %      4.2 us      7.5 us
+fast       125 C   0.005 %     5.7 us      5.7 us
+=========  ======  ==========  ==========  =======
+
+The overshoot left below 65 C came from ``dr1`` overcharging while the
+injector ran. The sense node released late, when the pair was already past
+its final current, and the injector's own current, drawn from ``pg``, drove
+the mirrors above their final current while it ran. The slow settling at
+slow and 125 C was the final approach from below, stretched by the beta
+multiplier's own loop gain (0.60 in the loop bench). That gain comes from
+the source resistor, which both branches share: by hand calculation it is
+(1 + r_s)/(1 + r_s + ln K) with r_s the source resistor's drop over UT,
+0.65 with six units and 0.32 without them.
+
+The tap's source resistance into the comparator also filtered the taps.
+An AC run of the whole circuit at slow and 125 C gives 1.19 MOhm and a
+45 kHz corner at the cold tap (3.0 pF), so a tail of 3.5 us. With the
+strings at twice the current (section 1.13) the taps follow the core
+current more closely, and the core's own overshoot showed in full: 41.6 %
+at tt and -40 C, 106 % at fast and -40 C, and 4.6 % at cross and 74 C,
+where ``hot_ok`` latched and the flag never became valid in 40 us.
+
+Core-only transients (100 fF on each tap) then tried the following, with
+the strings at twice the current. Each figure is the worst overshoot of
+the two taps and the 1 % settling from the start of the ramp.
+
+================================================  ============  ============  ============  ============
+Variant                                           tt, -40 C     fast, -40 C   cross, 74 C   slow, 125 C
+================================================  ============  ============  ============  ============
+injector released by the nbias copy only          46 %          118 %         4.7 %         0.01 %
+                                                  8.8 us        6.8 us        8.6 us        11.0 us
+ng sense (xdet) 4u x 1u added                     29 %          53 %          3.5 %         0.01 %
+the same, 13u x 13u on ``pg``                     18 %          53 %          3.0 %         0.02 %
+the same, 13u x 13u on ``pcas``                   109 %         206 %         1.3 %         0.00 %
+the same, 46u x 46u on ``pcas``                   24 %          56 %          0.23 %        0.06 %
+                                                  5.1 us        5.1 us        7.1 us        11.9 us
+injector from vdd instead of ``pg``               core off      240 %         3.7 %         0.07 %
+ng sense 16u x 1u                                 16 %          27 %          0.47 %        0.07 %
+injector 0.15u x 40u                              0.04 %        0.00 %        1.2 %         0.07 %
+                                                  10.1 us       6.7 us        12.6 us       12.7 us
+ng sense 8u x 4u, injector 0.15u x 20u,           0.00 %        23 %          0.34 %        0.05 %
+pull-up 0.15u x 20u (core off at slow, -40 C)
+ng sense 8u x 4u, injector 0.15u x 40u,           0.02 %        9.0 %         0.56 %        0.04 %
+pull-up 0.3u x 20u                                8.9 us        3.7 us        8.6 us        10.5 us
+no ng sense, injector 0.15u x 40u                 0.03 %        27 %          0.75 %        0.07 %
+                                                  9.3 us        6.0 us        9.4 us        12.1 us
+no ng sense, injector 0.15u x 20u                 0.00 %        58 %          0.40 %        0.06 %
+                                                  6.7 us        5.6 us        8.0 us        11.5 us
+================================================  ============  ============  ============  ============
+
+A smaller hold capacitor on ``pcas`` let ``pcas`` rise above its final
+value as the core came up, so the mirrors neared triode and ``pg`` went
+low. The ng sense with a 1 um channel leaked enough at 125 C to keep the
+sense node below 0.25 V, so the injector never ran there and the core rose
+only on the hold capacitors. The pull-up and the injector length also
+decide whether the core starts at all at slow and -40 C.
+
+The ng sense (8u x 4u, with a 0.3u x 20u pull-up and a 0.15u x 40u
+injector) gave the best power-up: on the power-up bench 0.02 % (tt,
+-40 C), 4.9 % (fast, -40 C), 2.1 % (cross, -40 C) and 0.50 % (cross, 74 C),
+with t_valid from 4.1 to 18.4 us. But its loop through the injector made
+the core bench's operating point fail at cross and slow (gmin stepping
+failed and source stepping ran for minutes), and a nodeset on the sense
+node mended cross only, so it was dropped. The loop bench gave 56.1 to
+63.2 degrees with it. The core without it stalled in the same way at cross
+and in the loop bench at slow, and there the nodeset (a released injector)
+solves every corner, so the core and loop benches now carry it.
+
+Without the ng sense the power-up bench gave, with a 0.15u x 40u injector,
+0.64 % (cross, 74 C), 2.2 % (cross, -40 C), 25 % (fast, -40 C) and a t_valid
+of 19.0 us at slow and -40 C, close to the 20 us limit. The core uses a
+0.15u x 20u injector, for which the power-up bench gives the following.
+Every point becomes valid within 20 us (17.3 us at worst), but the
+overshoot is still above 0.3 % at tt and -40 C, at fast up to 27 C and on
+the cross corner up to 86 C, and only fast at 27 C settles by 5 us. Against
+the core before these changes the overshoot fell from 19.4 to 3.2 % (tt,
+-40 C), 62 to 48 % (fast, -40 C) and 7.0 to 0.03 % (tt, 27 C), and the
+settling at slow and 125 C from 15.2 to 13.8 us. Reaching 5 us needs both a faster approach of the beta multiplier (a
+shorter source resistor with a separate sink bias for the follower) and a
+release of the injector that tracks the final current, without a DC loop
+that the operating point cannot solve.
+
+=========  ======  ==========  ==========  =======
+Corner     Temp    Overshoot   Settling    t_valid
+=========  ======  ==========  ==========  =======
+tt         -40 C   3.15 %      5.4 us      5.4 us
+tt         27 C    0.03 %      7.2 us      10.6 us
+tt         74 C    0.03 %      7.9 us      10.1 us
+tt         86 C    0.01 %      8.2 us      8.6 us
+tt         125 C   0.02 %      8.9 us      8.9 us
+cross      -40 C   0.87 %      11.2 us     11.2 us
+cross      27 C    0.51 %      10.0 us     11.0 us
+cross      74 C    0.35 %      8.7 us      9.8 us
+cross      86 C    0.35 %      8.9 us      8.9 us
+cross      125 C   0.21 %      11.1 us     11.1 us
+slow       -40 C   0.13 %      15.8 us     15.8 us
+slow       27 C    0.08 %      13.4 us     17.3 us
+slow       74 C    0.07 %      11.7 us     16.4 us
+slow       86 C    0.06 %      11.8 us     12.5 us
+slow       125 C   0.05 %      13.8 us     13.8 us
+fast       -40 C   47.8 %      6.2 us      6.2 us
+fast       27 C    3.21 %      3.6 us      7.8 us
+fast       74 C    0.02 %      6.4 us      8.3 us
+fast       86 C    0.01 %      6.8 us      7.0 us
+fast       125 C   0.01 %      6.1 us      6.1 us
+=========  ======  ==========  ==========  =======
+
+1.12 Hot tap sigma above 0.7 % (open)
+-------------------------------------
+
+Over 30 mismatch samples at tt the hot tap at 27 C has a sigma of 0.88 % of
+its mean (``signoff sim signoff/lastemp_core.toml core_sigma --corner tt
+--samples 30 --schematic``), against 0.7 %. By hand, the pair gives 0.46 %
+(0.26 mV against 56 mV of V_R1), the hot string mirror 0.52 % (two 112 um2
+devices at gm/ID 17.5), M4 against M3 0.25 % and R1 against the string
+0.3 %. Pair units of 64u x 6u and mirrors of 16u x 10u gave 0.77 %, but the
+hot tap ratio at cross moved to 0.31 % from tt and the core settled later
+at power-up, so the sizes were kept. More area on ``pg`` and ``ng`` slows
+the power-up of section 1.11 in proportion.
+
+With each string fed by two mirror units (section 1.13) the hot string
+mirror counts for about 0.37 % by hand, and the same bench gives 0.818 %
+as the core stands (0.822 % with the ng sense of section 1.11), still above
+0.7 %. The pair and M4 against M3 are left, and both add gate area on
+``ng`` or ``pg`` that the power-up cannot spare yet.
+
+1.13 Trip bench steps and trim settling after the tap re-centring
+-----------------------------------------------------------------
+
+The taps now sit at 143 units (cold, code 8) and 109 units (hot, code 8) of
+their strings, so one code is 1/143 and 1/109 of the mid-scale tap. The trip
+bench still held the code law to one unit at 125 and 94 units, so it
+printed 1.21 % at tt and 1.19 % at cross. The same trim readings give 0.043 %
+(tt) and 0.025 % (cross) against the new steps.
+
+The trim readings moved 0.030 % (tt) and 0.022 % (cross) in the last fifth
+of their 3 us slots, against 0.02 %. Every one-unit step moved by about the
+same share (0.021 to 0.027 % cold, 0.015 to 0.022 % hot), which fits a
+single time constant of about 0.83 us on the cold tap and 0.63 us on the
+hot tap, in the ratio of their string resistances (143 and 109 units). That
+is the tap's source resistance (1.13 MOhm at 27 C) into about 0.7 pF, most
+of it the comparator's input pair. A separate bias leg for the trim
+pull-downs (section 1.14) brought tt only to 0.027 %. Each string now runs
+at 2 I through unit pairs from a mirror output of two units, which halves
+the source resistance, and the trip bench reads 0.0055 % (tt) and 0.0023 %
+(cross). The power at tt and 27 C rose from 6.90 to 8.16 uW (power-up
+bench), and the taps follow the core current more closely at power-up
+(section 1.11).
+
+1.14 Pin edges kicked nbias through the trim pull-downs
+-------------------------------------------------------
+
+The eight pull-downs had their gates on ``nbias``. A pin edge couples about
+0.1 pC through a pull-down's gate (12 um2, whose channel splits between
+gate-drain and gate-source when the pin is low), and ``nbias`` also biases
+the follower sink, so each edge moved ``ng`` and the taps for a core
+settling time. The pull-downs now sit on a leg of their own (``xm9`` and
+``xnpd``, a quarter of ``xm7`` and ``xnb``) at the same density, so the
+pull-down current is unchanged (49 nA at cross, core bench). The trip
+bench's trim settling moved from 0.030 % to 0.027 % at tt, so the coupling
+was a small part of it (section 1.13).
 
 2. Comparator
 =============
