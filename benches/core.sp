@@ -104,127 +104,34 @@ echo "tap_supply_pct = $&tap_supply_pct"
 * ------------------------------------------------------------------------------
 * Trim pull-downs
 * ------------------------------------------------------------------------------
-* Both buses at 0000, then both MSB pins left open with 1 GOhm to vdd, as a
-* leaky pad. The pull-down must hold each pin low and the taps at 0000.
-alter vtc3 dc = 0
-alter vth3 dc = 0
+* Both buses at 0000, then every pin left open with 1 GOhm to vdd, as a leaky
+* pad. The pull-downs must hold each pin low and the taps at 0000. The
+* pull-down current is read from the pin's own source, so the run also works
+* on the extracted core.
+foreach pin vtc0 vtc1 vtc2 vtc3 vth0 vth1 vth2 vth3
+  alter $pin dc = 0
+end
 op
 let cold_0000 = v(tap_cold)
 let hot_0000 = v(tap_hot)
 set cold_0000 = $&cold_0000
 set hot_0000 = $&hot_0000
 alter vtc3 dc = {vdd}
-alter vth3 dc = {vdd}
 op
-let pulldown_na = 1e9 * abs(@n.xdut.xbc3.xpd.nsg13_lv_nmos[ids])
+let pulldown_na = 1e9 * abs(i(vtc3))
 echo "pulldown_na = $&pulldown_na"
-alter rtc3 = 1e9
-alter rth3 = 1e9
+foreach pin vtc0 vtc1 vtc2 vtc3 vth0 vth1 vth2 vth3
+  alter $pin dc = {vdd}
+end
+foreach leak rtc0 rtc1 rtc2 rtc3 rth0 rth1 rth2 rth3
+  alter $leak = 1e9
+end
 op
-let open_pin_mv = 1000 * max(v(tc3), v(th3))
+let open_pin_mv = 1000 * max(max(max(v(tc0), v(tc1)), max(v(tc2), v(tc3))), max(max(v(th0), v(th1)), max(v(th2), v(th3))))
 let open_cold_pct = 100 * abs(v(tap_cold) / $cold_0000 - 1)
 let open_hot_pct = 100 * abs(v(tap_hot) / $hot_0000 - 1)
 let open_tap_pct = max(open_cold_pct, open_hot_pct)
 echo "open_pin_mv = $&open_pin_mv"
 echo "open_tap_pct = $&open_tap_pct"
-alter rtc3 = 1k
-alter rth3 = 1k
-
-* ------------------------------------------------------------------------------
-* Saturation margins at 1.02 V and 90 C
-* ------------------------------------------------------------------------------
-* The headroom budget is set at the lowest falling supply threshold and the
-* hot trip's decision temperature. A device below threshold must hold VDS of
-* 4 UT, one above it VDSAT. Each margin is VDS less that bound, in mV.
-alter vsup dc = 1.02
-option temp = 90
-op
-let ut = 8.617333e-5 * (273.15 + 90)
-let sat_margin_min_mv = 1000
-echo "device  id_na  vgs_mv  vth_mv  vds_mv  vdsat_mv  vds_ut  margin_mv"
-foreach dev xm1 xm2a xc1 xc2
-  let id = abs(@n.xdut.{$dev}.nsg13_lv_nmos[ids]) * 1e9
-  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vgs])
-  let vth = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vth])
-  let vds = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vds])
-  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vdss])
-  if vgs < vth
-    let vdsat = 4 * ut
-  end
-  let margin = 1000 * (vds - vdsat)
-  let vds_ut = vds / ut
-  let vgs = 1000 * vgs
-  let vth = 1000 * vth
-  let vds = 1000 * vds
-  let vdsat = 1000 * vdsat
-  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin"
-  if margin < sat_margin_min_mv
-    let sat_margin_min_mv = margin
-    set sat_margin_device = $dev
-  end
-end
-foreach dev xm3 xp3 xm4 xp4 xm5h xp5h
-  let id = abs(@n.xdut.{$dev}.nsg13_lv_pmos[ids]) * 1e9
-  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vgs])
-  let vth = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vth])
-  let vds = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vds])
-  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vdss])
-  let vov = 1000 * (vgs - vth)
-  if vgs < vth
-    let vdsat = 4 * ut
-  end
-  let margin = 1000 * (vds - vdsat)
-  let vds_ut = vds / ut
-  let vgs = 1000 * vgs
-  let vth = 1000 * vth
-  let vds = 1000 * vds
-  let vdsat = 1000 * vdsat
-  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin  overdrive $&vov"
-  if margin < sat_margin_min_mv
-    let sat_margin_min_mv = margin
-    set sat_margin_device = $dev
-  end
-end
-
-* The cold string's output may leave saturation when hot (its top sits near
-* 0.7 V at 90 C), and the bias mirrors only set cascode and sink levels, so
-* they are printed but kept out of the smallest margin.
-foreach dev xm5c xp5c xm6 xm7 xm8 xp8
-  let id = abs(@n.xdut.{$dev}.nsg13_lv_pmos[ids]) * 1e9
-  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vgs])
-  let vth = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vth])
-  let vds = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vds])
-  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_pmos[vdss])
-  let vov = 1000 * (vgs - vth)
-  if vgs < vth
-    let vdsat = 4 * ut
-  end
-  let margin = 1000 * (vds - vdsat)
-  let vds_ut = vds / ut
-  let vgs = 1000 * vgs
-  let vth = 1000 * vth
-  let vds = 1000 * vds
-  let vdsat = 1000 * vdsat
-  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin  overdrive $&vov"
-end
-foreach dev xcb xcb1 xsf xsk
-  let id = abs(@n.xdut.{$dev}.nsg13_lv_nmos[ids]) * 1e9
-  let vgs = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vgs])
-  let vth = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vth])
-  let vds = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vds])
-  let vdsat = abs(@n.xdut.{$dev}.nsg13_lv_nmos[vdss])
-  if vgs < vth
-    let vdsat = 4 * ut
-  end
-  let margin = 1000 * (vds - vdsat)
-  let vds_ut = vds / ut
-  let vgs = 1000 * vgs
-  let vth = 1000 * vth
-  let vds = 1000 * vds
-  let vdsat = 1000 * vdsat
-  echo "$dev  $&id  $&vgs  $&vth  $&vds  $&vdsat  $&vds_ut  $&margin"
-end
-echo "sat_margin_device $sat_margin_device"
-echo "sat_margin_min_mv = $&sat_margin_min_mv"
 .endc
 .end

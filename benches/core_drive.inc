@@ -7,15 +7,21 @@
 vsup vdd 0 {vdd}
 
 * trim pins at mid-scale (1000) through 1 kOhm
+vtc0 tc0p 0 0
+vtc1 tc1p 0 0
+vtc2 tc2p 0 0
 vtc3 tc3p 0 {vdd}
+vth0 th0p 0 0
+vth1 th1p 0 0
+vth2 th2p 0 0
 vth3 th3p 0 {vdd}
-rtc0 tc0 0 1k
-rtc1 tc1 0 1k
-rtc2 tc2 0 1k
+rtc0 tc0 tc0p 1k
+rtc1 tc1 tc1p 1k
+rtc2 tc2 tc2p 1k
 rtc3 tc3 tc3p 1k
-rth0 th0 0 1k
-rth1 th1 0 1k
-rth2 th2 0 1k
+rth0 th0 th0p 1k
+rth1 th1 th1p 1k
+rth2 th2 th2p 1k
 rth3 th3 th3p 1k
 
 xdut vdd 0 tc0 tc1 tc2 tc3 th0 th1 th2 th3 tap_cold tap_hot nbias lastemp_core

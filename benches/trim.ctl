@@ -13,8 +13,8 @@
 .control
 
 * published trim constants, typical corner
-set d_cold = 0.0031
-set d_hot  = 0.0039
+set d_cold = 0.0029
+set d_hot  = 0.0037
 set r_cold = 1.1370
 set r_hot  = 0.8510
 

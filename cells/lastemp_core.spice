@@ -242,18 +242,6 @@ xpu  sense vss   vdd vdd sg13_lv_pmos w=0.15u l=40u       ; 0.14 uA at 27 C in s
 xsn  sense nbias vss vss sg13_lv_nmos w=12u   l=6u ng=2   ; twice xnb, holds sense low once running
 xinj pg    sense dr1 vss sg13_lv_nmos w=0.15u l=20u       ; 40u gave 0.64 % at cross and 74 C and 19 us at slow and -40 C
 
-* wire loads
-cw_pg    pg       vss 10f
-cw_pcas  pcas     vss 10f
-cw_ng    ng       vss 10f
-cw_dr1   dr1      vss 5f
-cw_vcas  vcas     vss 5f
-cw_vcas1 vcas1    vss 5f
-cw_th    tap_hot  vss 10f
-cw_tc    tap_cold vss 10f
-cw_h117  h117     vss 5f
-cw_c150  c150     vss 5f
-
 * hot string, 117 unit pairs
 xsh01 h008 vss vss lastemp_rpair8
 xsh02 h016 h008 vss lastemp_rpair8
