@@ -20,7 +20,7 @@ import gdstk
 # its fingers strapped. A cmim lists its top plate as drain and its bottom
 # plate as gate.
 
-UNIT_WIDTH = {"mirror": 2.0, "cascode": 2.0}
+UNIT_WIDTH = {"mirror": 2.0, "cascode": 7.0}
 HOT_UNITS, COLD_UNITS = 117, 150
 HOT_TOP, COLD_TOP = f"h{HOT_UNITS:03d}", f"c{COLD_UNITS:03d}"
 
@@ -28,15 +28,16 @@ BIAS = [
     # name    type    w      l     ng  drain    gate     source  row
     ("xm3",   "pmos", 14.0,  8.0,  2,  "d3",    "pg",    "vdd",  "mirror"),
     ("xm4",   "pmos", 14.0,  8.0,  2,  "d4",    "pg",    "vdd",  "mirror"),
-    ("xm5h",  "pmos", 14.0,  8.0,  2,  "dh",    "pg",    "vdd",  "mirror"),
-    ("xm5c",  "pmos", 14.0,  8.0,  2,  "dc",    "pg",    "vdd",  "mirror"),
+    ("xm5h",  "pmos", 28.0,  8.0,  4,  "dh",    "pg",    "vdd",  "mirror"),
+    ("xm5c",  "pmos", 28.0,  8.0,  4,  "dc",    "pg",    "vdd",  "mirror"),
     ("xm6",   "pmos", 4.0,   8.0,  1,  "vcas",  "pg",    "vdd",  "mirror"),
     ("xm7",   "pmos", 4.0,   8.0,  1,  "nbias", "pg",    "vdd",  "mirror"),
     ("xm8",   "pmos", 1.0,   8.0,  1,  "d8",    "pg",    "vdd",  "mirror"),
+    ("xm9",   "pmos", 1.0,   8.0,  1,  "pdbias", "pg",   "vdd",  "mirror"),
     ("xp3",   "pmos", 28.0,  4.0,  4,  "pg",    "pcas",  "d3",   "cascode"),
     ("xp4",   "pmos", 28.0,  4.0,  4,  "dr1",   "pcas",  "d4",   "cascode"),
-    ("xp5h",  "pmos", 28.0,  4.0,  4,  HOT_TOP, "pcas",  "dh",   "cascode"),
-    ("xp5c",  "pmos", 28.0,  4.0,  4,  COLD_TOP, "pcas", "dc",   "cascode"),
+    ("xp5h",  "pmos", 56.0,  4.0,  8,  HOT_TOP, "pcas",  "dh",   "cascode"),
+    ("xp5c",  "pmos", 56.0,  4.0,  8,  COLD_TOP, "pcas", "dc",   "cascode"),
     ("xp8",   "pmos", 2.0,   4.0,  1,  "vcas1", "pcas",  "d8",   "cascode"),
     ("xpb",   "pmos", 1.7,   12.0, 1,  "pcas",  "pcas",  "vdd",  "bias_p"),
     ("xpu",   "pmos", 0.15,  40.0, 1,  "sense", "vss",   "vdd",  "bias_p"),
@@ -48,14 +49,15 @@ BIAS = [
     ("xcb1",  "nmos", 16.0,  2.0,  2,  "vcas1", "vcas1", "c2",   "bias_n"),
     ("xsb",   "nmos", 6.0,   6.0,  1,  "pcas",  "nbias", "vss",  "bias_n"),
     ("xnb",   "nmos", 6.0,   6.0,  1,  "nbias", "nbias", "vss",  "bias_n"),
+    ("xnpd",  "nmos", 1.5,   6.0,  1,  "pdbias", "pdbias", "vss", "bias_n"),
     ("xsn",   "nmos", 12.0,  6.0,  2,  "sense", "nbias", "vss",  "bias_n"),
-    ("xinj",  "nmos", 0.15,  10.0, 1,  "pg",    "sense", "dr1",  "bias_n"),
+    ("xinj",  "nmos", 0.15,  20.0, 1,  "pg",    "sense", "dr1",  "bias_n"),
     ("xcd1",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
     ("xcd2",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
-    ("xcpc",  "cmim", 26.0,  26.0, 1,  "pcas",  "vss",   None,   "bias_n"),
-    ("xcpg",  "cmim", 26.0,  26.0, 1,  "pg",    "vdd",   None,   "bias_n"),
+    ("xcpc",  "cmim", 46.0,  46.0, 1,  "pcas",  "vss",   None,   "bias_n"),
+    ("xcpg",  "cmim", 13.0,  13.0, 1,  "pg",    "vdd",   None,   "bias_n"),
 ] + [
-    (f"xpd_{pin}", "nmos", 1.0, 12.0, 1, pin, "nbias", "vss", "bias_n")
+    (f"xpd_{pin}", "nmos", 1.0, 12.0, 1, pin, "pdbias", "vss", "bias_n")
     for pin in ("tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3")
 ]
 
@@ -72,7 +74,8 @@ BUFFER_WN, BUFFER_WP         = 0.3, 0.6
 RES_W, RES_L                 = 2.0, 11.0
 STRINGS                      = [("h", HOT_UNITS), ("c", COLD_UNITS)]
 R1_UNITS, RS_UNITS           = 13, 6
-RES_ROWS, RES_DUMMIES        = 3, 2
+RES_ROWS, RES_DUMMIES        = 6, 2
+STRING_PARALLEL              = 2
 
 HOT_TAPS  = [f"h{HOT_UNITS - k:03d}" for k in range(16)]
 COLD_TAPS = [f"c{COLD_UNITS - 15 + k:03d}" for k in range(16)]
@@ -351,24 +354,24 @@ class Row:
 
 
 def resistor_rows(kit):
-    """Both strings, R1 and the source resistor in rows of rhigh units. The
-    19 units of R1 and the source resistor are spread evenly through the 234
-    of the strings, and each row has two dummies at each end."""
+    """Both strings, R1 and the source resistor in rows of rhigh units. A
+    string step is STRING_PARALLEL units side by side. The 19 units of R1
+    and the source resistor are spread evenly between the string steps, and
+    each row has two dummies at each end."""
     string_total = sum(units for _, units in STRINGS)
     chain = R1_UNITS + RS_UNITS
     total = string_total + chain
     chain_slots = {round((j + 0.5) * total / chain) for j in range(chain)}
     assert len(chain_slots) == chain
 
-    string_order = [(prefix, k) for prefix, units in STRINGS for k in range(1, units + 1)]
-
-    order, strings, chain_index = [], iter(string_order), 0
+    string_steps = iter([(prefix, k) for prefix, units in STRINGS for k in range(1, units + 1)])
+    order, chain_index = [], 0
     for slot in range(total):
         if slot in chain_slots:
             chain_index += 1
             order.append(("chain", chain_index))
         else:
-            order.append(next(strings))
+            order += [next(string_steps)] * STRING_PARALLEL
 
     chain_nodes = (["r1top"] + [f"r1_{k:02d}" for k in range(1, R1_UNITS)] + ["src"]
                    + [f"rs_{k}" for k in range(1, RS_UNITS)] + ["vss"])
@@ -378,7 +381,7 @@ def resistor_rows(kit):
             return chain_nodes[index - 1], chain_nodes[index]
         return f"{kind}{index:03d}", ("vss" if index == 1 else f"{kind}{index - 1:03d}")
 
-    per_row = -(-total // RES_ROWS)
+    per_row = -(-len(order) // RES_ROWS)
     rows = []
     for number in range(RES_ROWS):
         units = order[number * per_row:(number + 1) * per_row]

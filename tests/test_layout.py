@@ -121,11 +121,12 @@ def resistor_rows(tmp_path_factory):
 def test_resistor_units_and_dummies(resistor_rows):
     ends = [tuple(sorted(part.ends.values())) for row in resistor_rows for part in row.parts]
     dummies = core.RES_ROWS * 2 * core.RES_DUMMIES
-    assert len(ends) == core.HOT_UNITS + core.COLD_UNITS + 19 + dummies
+    parallel = core.STRING_PARALLEL
+    assert len(ends) == parallel * (core.HOT_UNITS + core.COLD_UNITS) + 19 + dummies
     assert ends.count(("vss", "vss")) == dummies
     hot = [pair for pair in ends if any(re.fullmatch(r"h\d{3}", net) for net in pair)]
     cold = [pair for pair in ends if any(re.fullmatch(r"c\d{3}", net) for net in pair)]
-    assert len(hot) == core.HOT_UNITS and len(cold) == core.COLD_UNITS
+    assert len(hot) == parallel * core.HOT_UNITS and len(cold) == parallel * core.COLD_UNITS
     assert ("h001", "h002") in hot and ("c001", "c002") in cold
     assert ("h001", "vss") in ends and ("c001", "vss") in ends
 
@@ -135,8 +136,9 @@ def test_r1_spread_through_the_string(resistor_rows):
              if any(net.startswith(("r1", "rs")) or net == "src" for net in part.ends.values())]
     gaps = [b - a for a, b in zip(slots, slots[1:])]
     assert len(slots) == 19
-    spacing = (core.HOT_UNITS + core.COLD_UNITS + 19) / 19
-    assert max(gaps) <= spacing + 2 * core.RES_DUMMIES + 1 and min(gaps) >= spacing - 1
+    spacing = (core.STRING_PARALLEL * (core.HOT_UNITS + core.COLD_UNITS) + 19) / 19
+    assert max(gaps) <= spacing + 2 * core.RES_DUMMIES + core.STRING_PARALLEL
+    assert min(gaps) >= spacing - core.STRING_PARALLEL
 
 
 # ------------------------------------------------------------------------------
