@@ -38,6 +38,7 @@ def main():
         "flag_early_max_v": flag_early,
         "tap_overshoot_pct": overshoot,
         "tap_settle_us": settle * 1e6,
+        "window_pulse_max_us": measure.window_pulse_max(time, comparators, vdd) * 1e6,
         "tap_cold_v": float(taps[0][-1]),
         "tap_hot_v": float(taps[1][-1]),
         "code_cold": choice[0],

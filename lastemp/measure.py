@@ -340,6 +340,31 @@ def tap_settling(time, taps, settle_share=0.1, band=0.01):
     return overshoot, settle
 
 
+def window_pulse_max(time, comparators, vdd):
+    """Longest time that window (cold_ok XOR hot_ok, read at vdd/2) is high
+    and then falls again before the end of the record, in seconds.
+
+    A window that is still high at the end is the settled state, not a pulse.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("window pulses need a rising time axis")
+    if len(comparators) != 2:
+        raise MeasureError("window pulses need cold_ok and hot_ok")
+    cold, hot = (np.asarray(wave, dtype=float) > vdd / 2 for wave in comparators)
+    if cold.shape != time.shape or hot.shape != time.shape:
+        raise MeasureError("window pulses need waveforms as long as the time axis")
+    window = cold ^ hot
+    longest, start = 0.0, None
+    for index in range(time.size):
+        if window[index] and start is None:
+            start = time[index]
+        elif not window[index] and start is not None:
+            longest = max(longest, float(time[index] - start))
+            start = None
+    return longest
+
+
 def average_power(time, current, vdd, start):
     """Mean supply power from start to the end, by the trapezoidal rule."""
     time = np.asarray(time, dtype=float)

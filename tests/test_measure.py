@@ -366,3 +366,43 @@ def test_tap_settling_rejects_bad_input():
         measure.tap_settling(time, [np.zeros_like(time), taps[1]])
     with pytest.raises(measure.MeasureError):
         measure.tap_settling(time, [])
+
+
+# ------------------------------------------------------------------------------
+# Window pulses at power-up
+# ------------------------------------------------------------------------------
+
+
+def pulse_record(cold_steps, hot_steps, vdd=1.2, length=20e-6, points=2001):
+    time = np.linspace(0, length, points)
+    cold = np.where(np.any([(time >= a) & (time < b) for a, b in cold_steps], axis=0), vdd, 0.0)
+    hot = np.where(np.any([(time >= a) & (time < b) for a, b in hot_steps], axis=0), vdd, 0.0)
+    return time, (cold, hot)
+
+
+def test_window_pulse_known_length():
+    # cold_ok rises at 4 us and hot_ok follows at 7 us: a 3 us pulse outside the window
+    time, comparators = pulse_record([(4e-6, 99)], [(7e-6, 99)])
+    assert measure.window_pulse_max(time, comparators, 1.2) == pytest.approx(3e-6, abs=2e-8)
+
+
+def test_window_pulse_settled_high_is_no_pulse():
+    time, comparators = pulse_record([(4e-6, 99)], [(99, 99)])
+    assert measure.window_pulse_max(time, comparators, 1.2) == 0.0
+
+
+def test_window_pulse_longest_in_both_orders():
+    short_first = pulse_record([(2e-6, 3e-6), (8e-6, 99)], [(12e-6, 99)])
+    long_first = pulse_record([(2e-6, 6e-6), (8e-6, 99)], [(9e-6, 99)])
+    assert measure.window_pulse_max(*short_first, 1.2) == pytest.approx(4e-6, abs=2e-8)
+    assert measure.window_pulse_max(*long_first, 1.2) == pytest.approx(4e-6, abs=2e-8)
+
+
+def test_window_pulse_garbled_input_fails():
+    time, (cold, hot) = pulse_record([(4e-6, 99)], [(7e-6, 99)])
+    with pytest.raises(measure.MeasureError):
+        measure.window_pulse_max(time[::-1], (cold, hot), 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.window_pulse_max(time, (cold,), 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.window_pulse_max(time, (cold[:-5], hot), 1.2)
