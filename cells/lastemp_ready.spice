@@ -100,7 +100,7 @@ xnen3  ramp_drive  enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  $ gate siz
 * Ramp
 * ------------------------------------------------------------------------------
 
-* rppd and MIM, 1.1 MOhm and 3.9 pF
+* rppd and MIM, 1.1 MOhm and 5.9 pF
 * rppd spreads 234 to 286 ohm/sq with about +170 ppm/K and the MIM 0.9 to 1.1
 * times, so the RC spans about 0.80 to 1.23 times typical over the corners and
 * -40 to 125 C. An rhigh RC spanned about three times (2.70 to 8.38 us).
@@ -114,8 +114,9 @@ xrc07  rc06        rc07    vss  rppd  w=0.5u  l=212u  $ as xrc01
 xrc08  rc07        rc08    vss  rppd  w=0.5u  l=212u  $ as xrc01
 xrc09  rc08        rc09    vss  rppd  w=0.5u  l=212u  $ as xrc01
 xrc10  rc09        charge  vss  rppd  w=0.5u  l=212u  $ as xrc01
-xcap1  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ 1.97 pF, two give 5.0 us at tt and at most 6.1 us at slow, so start-up keeps 4 us spare
+xcap1  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ 1.97 pF, three give the 7.5 us aimed for at tt
 xcap2  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ as xcap1
+xcap3  charge  vss  cap_cmim  w=36.2u  l=36.2u  $ as xcap1
 
 xrst  charge  enable_b  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  $ a 0.2 us drop restarts the delay within 0.07 us (ready bench, every corner), leaks 6.7 nA at ff and 125 C (sizing tables, section 6), 2 % of the charging current
 
