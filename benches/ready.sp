@@ -54,15 +54,15 @@ cw_vref  vref  0 30f
 * Inputs
 * ------------------------------------------------------------------------------
 
-* window: high 20-40 us and 42-100 us, three 5.5 us pulses from 105 us with
-* 0.3 us gaps, high from 127 us. A pulse is as long as the window pulse of a
-* slow core tail at power-up and 86 C (design review, R5.1). supply_ok,
+* window: high 20-40 us and 42-100 us, three 5.8 us pulses from 105 us with
+* 0.3 us gaps, high from 127 us. A pulse is as long as the longest window
+* pulse that the power-up rows allow (5.75 us at tt and 86 C). supply_ok,
 * hot_bias and cold_bias each drop for 0.2 us at 60, 80 and 145 us. Each swings
 * with the supply and reaches its pin through 2 kOhm.
 .param h = 1
 vwin  win_src  0 pwl(0 0 20u 0 20.01u {h} 40u {h} 40.01u 0 42u 0 42.01u {h} 100u {h}
-+ 100.01u 0 105u 0 105.01u {h} 110.5u {h} 110.51u 0 110.8u 0 110.81u {h} 116.3u {h} 116.31u 0
-+ 116.6u 0 116.61u {h} 122.1u {h} 122.11u 0 127u 0 127.01u {h})
++ 100.01u 0 105u 0 105.01u {h} 110.8u {h} 110.81u 0 111.1u 0 111.11u {h} 116.9u {h} 116.91u 0
++ 117.2u 0 117.21u {h} 123u {h} 123.01u 0 127u 0 127.01u {h})
 vsok  sok_src  0 pwl(0 {h} 60u {h} 60.01u 0 60.2u 0 60.21u {h})
 vhot  hot_src  0 pwl(0 {h} 80u {h} 80.01u 0 80.2u 0 80.21u {h})
 vcold cold_src 0 pwl(0 {h} 145u {h} 145.01u 0 145.2u 0 145.21u {h})
