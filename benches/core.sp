@@ -127,11 +127,11 @@ foreach leak rtc0 rtc1 rtc2 rtc3 rth0 rth1 rth2 rth3
   alter $leak = 1e9
 end
 op
-let open_pin_mv = 1000 * max(max(max(v(tc0), v(tc1)), max(v(tc2), v(tc3))), max(max(v(th0), v(th1)), max(v(th2), v(th3))))
+let open_pin_v = max(max(max(v(tc0), v(tc1)), max(v(tc2), v(tc3))), max(max(v(th0), v(th1)), max(v(th2), v(th3))))
 let open_cold_pct = 100 * abs(v(tap_cold) / $cold_0000 - 1)
 let open_hot_pct = 100 * abs(v(tap_hot) / $hot_0000 - 1)
 let open_tap_pct = max(open_cold_pct, open_hot_pct)
-echo "open_pin_mv = $&open_pin_mv"
+echo "open_pin_v = $&open_pin_v"
 echo "open_tap_pct = $&open_tap_pct"
 .endc
 .end

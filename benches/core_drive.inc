@@ -2,7 +2,7 @@
 * core_drive.inc : supply, mid-scale trim pins and tap loads of the core
 * ==============================================================================
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 vsup vdd 0 {vdd}
 

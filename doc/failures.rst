@@ -822,6 +822,22 @@ on vref at 7.35 us, where the hot comparator flips (the open cause of section
 the power-up is valid at 14.4 us at slow and 0 C and at 13.0 us at tt and
 27 C.
 
+3.10 A shorter delay let window pulses through
+----------------------------------------------
+
+With the revised core the flag was valid at 22.4 us at slow and 0 C
+(power-up bench, slow, temp=0), because the taps reach 99 % of their final
+values only at 14.2 us there. Two of the three MIM capacitors (a delay of
+4.0 to 6.1 us) were tried to win back the start-up. The power-up bench at
+tt, fast and cross then raised the flag to 1.22 V at tt and 86 C and to
+1.35 V at fast and -16 C before t_valid, because the core's slow rise holds
+window high for up to 5.75 us (tt, 86 C) and 4.33 us (fast, -16 C), longer
+than those delays. The three capacitors are back, and the power-up bench
+prints the longest window pulse so that a row holds it under the shortest
+delay (5.92 us at cross). A flag that reads inside the window at 86 C is
+the worse failure, so the start-up at slow stays open with the core's
+power-up of section 1.11.
+
 4. Benches
 ==========
 
@@ -996,3 +1012,27 @@ slow and 1.08 V give values (``signoff sim signoff/lastemp_guard.toml trip
 the hot outside branch, in 3 min 48 s on 8 cores. With the continuation
 retried instead, samples 1, 4, 15 and 25 gave values too (the trip bench run
 directly on their netlists), sample 4 through a retry of both continuations.
+
+4.12 The core bench read device currents by name
+------------------------------------------------
+
+The revised core bench read the pull-down current and the saturation
+margins from device parameters (``@n.xdut.xbc3.xpd.nsg13_lv_nmos[ids]``).
+The extracted core has other device names, so ngspice stopped the run and
+the core's rows got no value on the drawn core. The pull-down current is now
+read from the pin's own source, and the margins moved to a block bench of
+their own (``benches/core_margins.sp``), which runs on the schematic only.
+
+4.13 The core bench took minutes an operating point on the extracted core
+--------------------------------------------------------------------------
+
+On the drawn core (about 1,000 devices and 7,000 coupling capacitors) each
+operating point of the core bench fell back to dynamic gmin stepping and
+took 88 s at tt with ngspice's default sparse solver, and a nodeset of
+every bias net did not avoid it, so one corner ran for more than 15
+minutes. The same operating point took 3.4 s with KLU. The core benches now
+use KLU (``benches/core_drive.inc``), and the core bench at four corners
+on the extracted core takes 17 s (``signoff sim signoff/lastemp_core.toml
+core``). The comparator and whole-circuit benches keep the default solver,
+because KLU breaks ``.noise``.
+
