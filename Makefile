@@ -29,9 +29,8 @@ tables: setup
 	$(PYTHON) tools/gmid_tables.py --out build/tables --summary doc/sizing_tables.rst --jobs 2
 
 core: setup
-	$(SIGNOFF) sim benches/blocks.toml core --corner tt
-	$(SIGNOFF) sim benches/blocks.toml core --corner slow
-	$(SIGNOFF) sim benches/blocks.toml core --corner fast
+	$(SIGNOFF) sim benches/blocks.toml core core_margins --corner tt,slow,fast,cross -j 2 \
+	  --out build/core
 
 # ------------------------------------------------------------------------------
 # Drawn core

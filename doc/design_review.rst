@@ -274,3 +274,126 @@ so its cases stay open in ``signoff/pending``.
        average with eight runs sharing the machine, and the clean-clone
        ``.ci/run`` of 0c8d379 took 1915 s. The case stays open.
      - the wall time of ``.ci/run``, recorded in the README (Results)
+
+4. Review of the fail-safe landing and of revision 4
+=====================================================
+
+The fail-safe landing was reviewed by reading its netlists and runs and by
+whole-circuit runs outside the project's rows, and revision 4 of the plan was
+then read against those findings by hand calculation. The revised core,
+comparator and ready block answer them as follows. The figures come from
+``signoff sim`` runs of the benches named, on the schematic unless the drawn
+core is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - M1's loop had 16 degrees of phase margin, and the taps overshot by
+       18 % at power-up.
+     - serious
+     - M1 in 64u x 4u units of 8 um fingers (IC under 0.1), a kit
+       capacitor of 2.2 pF from ``dr1`` to vss as the dominant pole, and a
+       follower at about 1.6 times M1's transconductance. The loop bench
+       gives 57.6 to 64.0 degrees at every corner at -40, 27 and 125 C. The
+       power-up overshoot is not yet within 0.3 % (see R5.1).
+     - ``stability``; ``core_powerup_overshoot`` and
+       ``core_powerup_settle``, open
+   * - R4.2
+     - The mirrors ran at 0.35 V of overdrive when hot, and the ss-bcs
+       crossing tripped at 94 C.
+     - serious
+     - Mirrors near an inversion coefficient of 1.5 (14u x 8u units), a
+       cascoded mirror diode and M1's cascode biased from a copy of M2's
+       drain. At cross, 1.02 V and 90 C the mirrors keep 104 mV of
+       overdrive and 26 mV of saturation margin (``core_margins`` bench),
+       and the trimmed trips lie within 2.35 C at every corner, cross
+       included (trip bench, every corner, 1.08, 1.2 and 1.32 V).
+     - ``trip_trimmed``, ``trip_trimmed_supply`` and the other locked rows
+       at cross; ``taps_over_supply`` and ``hot_ratio`` on the drawn core
+   * - R4.3
+     - One uncascoded string mirror carried both tap sets.
+     - serious
+     - A hot string of 117 unit pairs and a cold string of 150, each fed by
+       a cascoded mirror. On the drawn core the taps move 0.051 to 0.080 %
+       from 1.02 to 1.32 V at every corner.
+     - ``taps_over_supply`` (drawn core, every corner);
+       ``function_corners`` at 95 and 125 C
+   * - R4.4
+     - The whole circuit is not simulated with its drawn core.
+     - serious
+     - Not yet fixed. The drawn core follows the revised core with DRC and
+       LVS clean, and its own rows run on the extracted netlist.
+     - ``extracted_core_rows``, open
+   * - R4.5
+     - An open trim bus floated to 1111 and widened the window.
+     - serious
+     - Pull-downs of 1u x 12u on a bias leg of their own (``pdbias``). With
+       every pin leaking 1 GOhm to vdd the pins stay at 2.8 mV or less and
+       the taps within 0.0001 % of 0000 on the drawn core. The timestep
+       stops came from the comparator's start-up node, which swung to -6 V
+       in every power-up; a kit capacitor holds it inside the rails.
+     - ``open_bus_taps``, ``open_bus_pin``, ``pulldown_current`` (drawn
+       core, every corner); ``timestep_stops`` lists the rare stops left
+   * - R4.6
+     - Hysteresis fell under 2 C in mismatch samples.
+     - moderate
+     - Cross-coupled loads of 3u x 8u at a ratio of 1.13; 30 samples at
+       slow and 1.08 V give 2.5 to 3.8 C (comparator revision with the
+       landed core).
+     - ``hysteresis_mismatch``, 30 samples at every corner
+   * - R4.7
+     - The slow corner's bias nearly spent the trimmed budget.
+     - moderate
+     - R4.2. The trimmed error is 0.85 C at slow and 2.35 C at cross.
+     - ``trip_trimmed``, ``trip_trimmed_stretch`` (met)
+   * - R4.8
+     - The ready delay left its range at the crossings.
+     - moderate
+     - See R5.4.
+     - ``ready_delay_min``, ``ready_delay_max``
+   * - R5.1
+     - An overshooting hot tap latches hot_ok at 74 C.
+     - serious
+     - The start-up injects from ``pg`` into ``dr1``. At 65 C and above
+       the taps overshoot by 0.14 % or less at tt, slow and fast and by
+       0.21 to 0.41 % at cross, and no run latches hot_ok. Colder, they
+       overshoot by up to 48.7 % (fast, -40 C), and they settle in 3.9 to
+       15.7 us against 5 us, so the flag is valid at 25.2 us at slow and
+       0 C (power-up bench, every corner). The longest window pulse
+       (5.75 us, tt, 86 C) stays under the shortest delay.
+     - ``core_powerup_overshoot``, ``core_powerup_settle``, ``startup`` and
+       ``startup_spare``, open; ``window_pulse``, ``powerup_flag_low``
+   * - R5.2
+     - A denser pair bends the tap law differently at each corner.
+     - serious
+     - M1 at an inversion coefficient under 0.1 (64u x 4u units). The hot
+       ratio lies within 0.26 % of typical at every corner on the
+       schematic and from 1.1736 to 1.1775 on the drawn core.
+     - ``hot_ratio`` (drawn core, every corner)
+   * - R5.3
+     - The M2 column overflowed at gm/ID 12, and M4 followed the supply.
+     - serious
+     - Mirrors near gm/ID 17, and M4 cascoded through the mirror diode's
+       own cascode, so every mirror device sees the same drain voltage.
+     - ``taps_over_supply`` (drawn core, every corner)
+   * - R5.4
+     - An rhigh RC delay cannot hold a 2:1 window.
+     - moderate
+     - rppd and three MIM capacitors against a fixed fraction of the
+       supply: 5.92 to 9.10 us over every corner, the ff-wcs crossing and
+       -40 to 125 C (ready bench). A delay of two thirds of that let window
+       pulses through (design failures, section 3.10).
+     - ``ready_delay_min``, ``ready_delay_max``, ``ready_pulse_rejected``,
+       ``window_pulse``
+   * - R5.5
+     - The mismatch row left out the worst corner.
+     - serious
+     - The lock runs the row at all four corners.
+     - ``flag_trimmed_mismatch`` and ``hysteresis_mismatch`` at cross

@@ -8,9 +8,10 @@ temperature fault-injection attack on the key store is seen as a low flag.
 It ports the 0.18 um design of H. Kim et al., "Secure Circuit with Low-power
 On-chip Temperature Sensor for Detection of Temperature Fault Injection
 Attacks", Sensors and Materials, 2019. A weak-inversion beta multiplier with an
-rhigh resistor makes a PTAT current, a PMOS mirror copies it into a string of
-the same rhigh units, and a cold and a hot tap, each with a 4-bit trim, are
-compared with a 0.5 V reference by two self-biased hysteresis comparators. A
+rhigh resistor makes a PTAT current, cascoded PMOS mirrors copy it into two
+strings of the same rhigh units, and a cold and a hot tap, each with a 4-bit
+trim, are compared with a 0.5 V reference by two self-biased hysteresis
+comparators. A
 static CMOS XOR of the two gives the window, and the flag is the window gated
 by a supply monitor and a rising-edge delay.
 
@@ -20,7 +21,7 @@ by a supply monitor and a rising-edge delay.
  vdd   +----------v---------------v-----+ tap_cold +-----------+ cold_ok +-----+
  ----->|          lastemp_core          |--------->| comp_cold |-------->|     | window
        | start-up, beta multiplier, R1, | tap_hot  +-----------+ hot_ok  | XOR |-------+
-       | mirrors, rhigh string, 16:1    |--------->| comp_hot  |-------->|     |       |
+       | mirrors, two rhigh strings,    |--------->| comp_hot  |-------->|     |       |
        | tap multiplexers               |          +-----------+         +-----+       v
        +---------------+----------------+                                     +---------------+
                        | nbias                                                | lastemp_ready |--> flag
@@ -88,7 +89,7 @@ The targets below run outside CI.
 
 | Target | What it runs |
 |---|---|
-| `make core`, `make powerup` | the core block bench at the three corners, the power-up bench at tt |
+| `make core`, `make powerup` | the core block bench and its saturation margins at the four corners, the power-up bench at tt |
 | `make tables` | the gm/ID and delay tables behind the sizing comments |
 | `make crossings` | every block bench at the range crossings (`doc/crossings.rst`) |
 | `make trip-edge-check` | one typical trip run, then each trimmed edge again in 0.05 C steps |
