@@ -46,11 +46,12 @@ The crossing corners are listed in the table below.
 2. Results
 ==========
 
-The figures below come from the schematics, in
-``signoff sim benches/crossings.toml core comp ready xor --corner
-slow_cold,fast_low,ff_wcs,ss_bcs -j 2`` (``make crossings``). The core's
-supply figure is the largest change of a tap at its trip temperatures from
-1.02 to 1.32 V.
+The figures below come from the schematics of the revised core, comparator
+and ready block, in ``signoff sim benches/crossings.toml core comp ready xor
+--corner slow_cold,fast_low,ff_wcs,ss_bcs -j 2`` (``make crossings``). The
+core's supply figure is the largest change of a tap at its trip temperatures
+from 1.02 to 1.32 V, against 0.1 % on the signed-off corners. The ready
+delay is given over -40 to 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -62,55 +63,56 @@ supply figure is the largest change of a tap at its trip temperatures from
      - Verdict
    * - core
      - slow_cold
-     - hot tap ratio 80 C over 27 C 1.1742, taps over supply 2.42 %,
-       injection 0.011 %
-     - headroom short
+     - hot tap ratio 80 C over 27 C 1.1743, taps over supply 0.058 %,
+       injection 0.0002 %, open trim pin 2.7 mV
+     - works
    * - core
      - fast_low
-     - ratio 1.1745, taps over supply 3.71 %, injection 0.010 %
-     - headroom short
+     - ratio 1.1769, taps over supply 0.083 %, injection 0.0001 %
+     - works
    * - core
      - ff_wcs
-     - ratio 1.1749, taps over supply 1.12 %, injection 0.036 %
-     - headroom short
+     - ratio 1.1719, taps over supply 0.123 % (hot tap at 90 C),
+       injection 0.0001 %
+     - supply 0.023 % over
    * - core
      - ss_bcs
-     - ratio 1.1503, taps over supply 8.10 %, injection 0.004 %
-     - fails
+     - ratio 1.1781, taps over supply 0.049 %, injection 0.0001 %
+     - works
    * - comparator
      - slow_cold
-     - hysteresis 5.79 mV, offset 0.5 uV, ok and output correct
+     - hysteresis 5.97 mV, offset -0.4 uV, ok and output correct
      - works
    * - comparator
      - fast_low
-     - hysteresis 6.96 mV, offset -17.8 uV, ok and output correct
+     - hysteresis 7.03 mV, offset -3.1 uV, ok and output correct
      - works
    * - comparator
      - ff_wcs
-     - hysteresis 6.69 mV, offset -19.9 uV, ok and output correct
+     - hysteresis 6.86 mV, offset -9.6 uV, ok and output correct
      - works
    * - comparator
      - ss_bcs
-     - hysteresis 5.80 mV, offset 1.4 uV, ok and output correct
+     - hysteresis 5.93 mV, offset 0.6 uV, ok and output correct
      - works
    * - ready
      - slow_cold
-     - delay 5.57 us, supply_ok rises at 1.074 V worst, short pulses held
+     - delay 8.93 to 9.02 us, supply_ok rises at 1.074 V worst, 5.8 us
+       pulses held
      - works
    * - ready
      - fast_low
-     - delay 3.81 us, supply_ok rises at 1.073 V worst, short pulses held
-     - delay short
+     - delay 6.01 to 6.12 us, supply_ok rises at 1.074 V worst
+     - works
    * - ready
      - ff_wcs
-     - delay 8.38 us; the third restart falls outside the bench's 120 us
-       and the bench gives no value
-     - delay long, bench fails
+     - delay 8.93 to 9.17 us, supply_ok rises at 1.076 V worst
+     - works
    * - ready
      - ss_bcs
-     - delay 2.70 us, restart error 22 us, a short window pulse reaches the
-       flag (1.12 V)
-     - fails
+     - delay 5.92 to 6.05 us, lock-out releases 18 mV under the falling
+       supply_ok threshold
+     - works
    * - XOR
      - every corner
      - truth table correct, 0.25 to 0.31 ns, leakage 9 nA at most
@@ -119,23 +121,17 @@ supply figure is the largest change of a tap at its trip temperatures from
 3. Findings
 ===========
 
-The core runs short of headroom at 1.08 V at every crossing, as it does at
-the slow sign-off corner (design failures, section 1.5). With ss devices and
-bcs passives the lower rhigh raises the core current, the mirror's VSG grows,
-and M2's cascode leaves saturation already below 80 C. The hot tap's ratio
-then falls 2.4 % under the typical 1.17897, which is about 7 C of hot trip
-error that the 27 C trim cannot remove.
+The revised core keeps its headroom at every crossing. With ss devices and
+bcs passives its hot tap ratio lies 0.26 % above the typical 1.1750, and the
+lock's cross corner now holds that case in every row.
 
-The ready delay is the time that a 1.9 MOhm rhigh and a 2.0 pF cmim take to
-charge to the threshold of a minimum-length PMOS. Slow devices raise that
-threshold and shorten the delay, which offsets the longer RC of the wcs
-passives at the slow corner. At the crossings the two add instead of
-cancelling. The delay then spans 2.70 us (ss devices, bcs passives) to 8.38 us
-(ff devices, wcs passives), against 4 to 8 us planned, and at 2.70 us a
-window pulse that the bench holds to be short reaches the flag.
+With ff devices and wcs passives at 1.08 V the hot tap moves 0.123 % from
+1.02 to 1.32 V at 90 C, 0.023 % more than the 0.1 % that the supply term of
+the trimmed budget allows, which is about 0.4 C of hot trip error. The case
+is listed in ``signoff/pending``.
 
-Every on-chip time constant is set by the product of a kit resistor and a
-kit capacitor, whose wcs and bcs values alone span 2.2 times in these runs,
-so no choice of detector brings the delay within 4 to 8 us at all four
-crossings. The case stays listed in ``signoff/pending``, and the port
-table's VREF rise time must be covered by the shortest delay, 2.70 us.
+The ready delay is set by rppd and MIM against a fixed fraction of the
+supply, so it spans 5.92 to 9.17 us over the crossings, -40 to 125 C and the
+signed-off corners, 1.55 times. Its shortest value exceeds the longest window
+pulse of a power-up (5.75 us, power-up bench, tt and 86 C), and its longest
+leaves 10.8 us of the 20 us start-up.
