@@ -322,9 +322,10 @@ core is named.
      - serious
      - A hot string of 117 unit pairs and a cold string of 150, each fed by
        a cascoded mirror. On the drawn core the taps move 0.051 to 0.080 %
-       from 1.02 to 1.32 V at every corner.
+       from 1.02 to 1.32 V at every corner. At the ff-wcs crossing the hot
+       tap moves 0.123 % (range crossings), which stays listed.
      - ``taps_over_supply`` (drawn core, every corner);
-       ``function_corners`` at 95 and 125 C
+       ``function_corners`` at 95 and 125 C; ``crossings``, open
    * - R4.4
      - The whole circuit is not simulated with its drawn core.
      - serious
@@ -344,9 +345,9 @@ core is named.
    * - R4.6
      - Hysteresis fell under 2 C in mismatch samples.
      - moderate
-     - Cross-coupled loads of 3u x 8u at a ratio of 1.13; 30 samples at
-       slow and 1.08 V give 2.5 to 3.8 C (comparator revision with the
-       landed core).
+     - Cross-coupled loads of 3u x 8u at a ratio of 1.13. The smaller
+       hysteresis is 2.4 to 3.7 C over 30 mismatch samples at 1.08 V at
+       each of the four corners (trip bench).
      - ``hysteresis_mismatch``, 30 samples at every corner
    * - R4.7
      - The slow corner's bias nearly spent the trimmed budget.
@@ -387,7 +388,7 @@ core is named.
      - An rhigh RC delay cannot hold a 2:1 window.
      - moderate
      - rppd and three MIM capacitors against a fixed fraction of the
-       supply: 5.92 to 9.10 us over every corner, the ff-wcs crossing and
+       supply: 5.92 to 9.17 us over every corner, the ff-wcs crossing and
        -40 to 125 C (ready bench). A delay of two thirds of that let window
        pulses through (design failures, section 3.10).
      - ``ready_delay_min``, ``ready_delay_max``, ``ready_pulse_rejected``,
