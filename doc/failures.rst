@@ -438,6 +438,24 @@ pull-down current is unchanged (49 nA at cross, core bench). The trip
 bench's trim settling moved from 0.030 % to 0.027 % at tt, so the coupling
 was a small part of it (section 1.13).
 
+1.15 The flag falls after a supply step down (open)
+--------------------------------------------------
+
+With the revised core the flag falls inside the window after the supply
+steps from 1.32 to 1.08 V in 100 ns, at 0 and 74 C at every corner
+(``signoff sim signoff/lastemp_guard.toml failsafe_step``, lowest flag at
+53 to 62 us against the step at 50 us). The landed core held the flag at
+0.9986 vdd there. The PMOS cascodes' gate ``pcas`` is held to vss by
+3.2 pF (``xcpc``) so that the cascodes conduct during the supply ramp, and
+a falling supply then cuts the cascodes off until ``xsb`` discharges
+``pcas``, so the taps fall and cold_ok drops. Two attempts at tt and fast
+(failsafe_step and powerup): the hold from ``pcas`` to vdd kept the
+flag low at fast and 74 C and let the taps overshoot by up to 207 % at
+power-up (fast, -40 C) with the flag never valid at fast and 74 C; the hold
+from ``pcas`` to ``pg`` also missed at fast and 74 C and stopped three
+power-up transients with "timestep too small". The hold to vss stays, and
+the case is listed in ``signoff/pending``.
+
 2. Comparator
 =============
 
