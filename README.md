@@ -34,45 +34,49 @@ by a supply monitor and a rising-edge delay.
 
 ## Results
 
-The whole-circuit figures below come from the schematic with estimated wire
-loads, in `signoff run signoff/lastemp_guard.toml`, at the corners named. The
-drawn core's figures come from its extracted layout in
+The whole-circuit figures below come from the schematic, in
+`signoff run signoff/lastemp_guard.toml`, at the corners named (tt, slow,
+fast and cross, where cross is ss devices with bcs passives at 1.08 V and
+125 C). The drawn core's figures come from its extracted layout in
 `signoff run signoff/lastemp_core.toml`. Both runs are those that `.ci/run`
-made on a clean clone of commit 0c8d379 (both verdicts `SIGNOFF OPEN`). Every
-row that is not met yet stands in `signoff/pending` with its reason, and the
-model rows have no bench yet.
+made on a clean clone of commit 4b4bdf5 (both verdicts `SIGNOFF OPEN`). Every row that
+is not met stands in `signoff/pending` with its reason, and the model rows
+have no bench yet.
 
 | Figure | Value | Limit | Row (run) |
 |---|---|---|---|
-| Trimmed trip error, worst of cold and hot | 0.85 to 3.65 C, worst at slow | 5 C | `trip_trimmed`, tt / slow / fast |
-| Trimmed trip error at 1.08 and 1.32 V, trimmed at 1.2 V | 0.85 to 3.65 C | 5 C | `trip_trimmed_supply`, every corner |
-| Hysteresis, smaller of the two | 3.0 to 3.4 C | 2 C | `hysteresis`, tt / slow / fast |
-| Hysteresis at 1.08 and 1.32 V | 3.0 to 3.4 C | 2 C | `hysteresis_supply`, every corner |
-| Untrimmed trip error, mean plus and minus 3 sigma | cold -5.6 to +5.9 C, hot -5.0 to +8.6 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples |
-| Trimmed flag at -40, 27, 125 C, mismatch samples at 1.08 V | correct in every sample | all 90 | `flag_trimmed_mismatch`, every corner |
+| Trimmed trip error, worst of cold and hot | 0.85 to 2.35 C, worst at cross | 5 C (stretch 3 C) | `trip_trimmed`, every corner, schematic |
+| Trimmed trip error at 1.08 and 1.32 V, trimmed at 1.2 V | 0.85 to 2.35 C | 5 C | `trip_trimmed_supply`, every corner, schematic |
+| Hysteresis, smaller of the two | 3.0 to 3.3 C | 2 C | `hysteresis`, `hysteresis_supply`, every corner, schematic |
+| Hysteresis in every mismatch sample at 1.08 V | 2.4 to 3.7 C | 2 C | `hysteresis_mismatch`, 120 samples, schematic |
+| Untrimmed trip error, mean plus and minus 3 sigma | cold -6.8 to +7.1 C, hot -9.0 to +5.4 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples, schematic |
+| Trimmed flag at -40, 27, 125 C, mismatch samples at 1.08 V | correct in every sample | all 120 | `flag_trimmed_mismatch`, every corner, schematic |
 | Chosen codes, smallest distance from 0 and 15 | 4 | 1 | `trim_code_margin`, every corner, 30 samples at 1.08 V |
-| Code law, worst deviation from one-unit steps | 0.0011 to 0.012 % | 0.1 % | `code_law`, every corner |
-| Trim readings, late movement in their slot | 0.0012 to 0.0062 % | 0.02 % | `trim_settled`, every corner |
-| Window at an open-bus code 0000 | cold 5.25 to 10.55 C, hot 49.95 to 57.35 C | inside -10 to 80 C | `trip_open_cold`, `trip_open_hot`, every corner |
-| Flag valid after a 1 us supply ramp | 7.5 to 19.6 us, latest at slow and 74 C | 20 us | `startup`, 21 points |
-| Supply power, settled | 6.21 uW | 16 uW | `power`, tt |
-| Trimmed flag and comparator states after power-up | correct at 7 of 7 temperatures at tt, 21 of 21 over the corners | all | `function_typical`, `function_corners` |
-| Flag before valid, outside the window | 15 to 35 mV | 0.108 V | `powerup_flag_low`, 18 points |
-| Supply monitor's rising threshold, 3 sigma, VREF 1 % high | 1.073 to 1.074 V | 1.08 V | `supply_threshold`, every corner |
-| Flag with a window comparator's bias held off | 11 uV or less | 0.108 V | `flag_low_bias_off`, -40 and 125 C |
-| Flag through a 200 us supply ramp | 40 mV or less, ending in the right state | 0.108 V | `flag_low_slow_ramp`, `slow_ramp_end_state` |
-| Flag through 0.24 V supply steps | 1.7e-5 vdd outside, 0.9986 vdd inside | 0.1 / 0.9 vdd | `supply_step_outside`, `supply_step_inside` |
-| Phase margin of M1's loop | 16.4 to 39.9 degrees | 45 degrees | `stability`, every corner; open |
-| Hot tap, 80 C over 27 C, extracted core | 1.1741 to 1.1820, low at slow | 1.17543 to 1.18251 | `hot_ratio`; open at slow |
-| Taps over the supply, extracted core | 2.38 to 3.30 % | 0.1 % | `taps_over_supply`; open |
-| Mirror sigma over mean, hot tap at 27 C, extracted core | 0.59 % | 0.7 % | `mirror_sigma`, tt, 30 samples |
-| Drawn core | 51,575 um2, DRC clean, LVS match | | `lastemp_core.toml` |
+| Code law, worst deviation from one-unit steps | 0.0003 to 0.028 % | 0.1 % | `code_law`, every corner, schematic |
+| Trim readings, late movement in their slot | 0.0015 to 0.017 % | 0.02 % | `trim_settled`, every corner, schematic |
+| Window at an open-bus code 0000 | cold 3.75 to 6.65 C, hot 51.05 to 54.85 C | inside -10 to 80 C | `trip_open_cold`, `trip_open_hot`, every corner, schematic |
+| Flag valid after a 1 us supply ramp | 4.8 to 25.2 us, latest at slow and 0 C | 20 us | `startup`, 28 points, schematic; open |
+| Supply power, settled | 8.50 uW | 16 uW | `power`, tt, schematic |
+| Trimmed flag and comparator states after power-up | correct at 7 of 7 temperatures at tt, 28 of 28 over the corners | all | `function_typical`, `function_corners`, schematic |
+| Flag before valid, outside the window | 15 to 39 mV | 0.108 V | `powerup_flag_low`, 24 points, schematic |
+| Taps' overshoot and 1 % settling after a supply ramp | 0.011 to 48.7 %, 3.9 to 15.7 us | 0.3 %, 5 us | `core_powerup_overshoot`, `core_powerup_settle`, schematic; open |
+| Longest window pulse at power-up | 5.76 us (tt, 86 C) | 5.8 us | `window_pulse`, 40 points, schematic |
+| Ready delay over -40 to 125 C | 5.92 to 9.02 us | 5.8 to 11 us | `ready_delay_min`, `ready_delay_max`, every corner, schematic |
+| Supply monitor's rising threshold, 3 sigma, VREF 1 % high | 1.074 to 1.075 V | 1.08 V | `supply_threshold`, every corner, schematic |
+| Flag with a window comparator's bias held off | 11 uV or less | 0.108 V | `flag_low_bias_off`, -40 and 125 C, schematic |
+| Flag through a 200 us supply ramp | 40 mV or less, ending in the right state | 0.108 V | `flag_low_slow_ramp`, `slow_ramp_end_state`, schematic |
+| Flag through 0.24 V supply steps | 4.4e-4 vdd outside; inside the flag falls after the step down | 0.1 / 0.9 vdd | `supply_step_outside`, `supply_step_inside` (open), schematic |
+| Phase margin of the core's loops | 57.6 to 64.0 degrees | 45 degrees | `stability`, every corner, schematic |
+| Hot tap, 80 C over 27 C | 1.1736 to 1.1775 | 1.17148 to 1.17853 | `hot_ratio`, every corner, extracted core |
+| Taps over the supply, 1.02 to 1.32 V | 0.051 to 0.080 % | 0.1 % | `taps_over_supply`, every corner, extracted core |
+| Open trim bus leaking 1 GOhm to vdd | pins 2.8 mV or less, taps within 0.0001 % of 0000 | 0.108 V, 0.2 % | `open_bus_pin`, `open_bus_taps`, every corner, extracted core |
+| Mirror sigma over mean, hot tap at 27 C | 0.80 % | 0.7 % | `mirror_sigma`, tt, 30 samples, extracted core; open |
+| Drawn core | 119,870 um2, DRC clean, LVS match | | `lastemp_core.toml` |
 
 Each trip edge is the end of a branch followed in 2 C steps and refined in
 0.1 C steps from the exact solution of its last coarse point, so it is known
-to 0.05 C. A trip run took 35 to 119 s, 68 s on average, with eight runs
-sharing the machine. That `.ci/run` took 1915 s of wall time on 8 cores, over
-the 30 minutes aimed for.
+to 0.05 C. That `.ci/run` took 1068 s of wall time on 8 cores, of which the
+whole-circuit rows took 994 s.
 
 ## Use
 
