@@ -261,6 +261,15 @@ def expected_tap(tap_27, temp):
     return tap_27 * float(np.polyval(LAW_FIT, temp))
 
 
+def first_time_after(time, bad):
+    """The sample time after the last bad sample, or the first time when no
+    sample is bad."""
+    if not np.any(bad):
+        return float(time[0])
+    last = int(np.nonzero(bad)[0][-1])
+    return float(time[min(last + 1, time.size - 1)])
+
+
 def power_up(time, taps, comparators, flag, vdd, temp, taps_27, settle_share=0.1):
     """t_valid, flag_ok and the largest flag voltage before t_valid.
 
@@ -293,13 +302,7 @@ def power_up(time, taps, comparators, flag, vdd, temp, taps_27, settle_share=0.1
         if wrong[-1]:
             settled_ok = False
 
-    if not settled_ok:
-        t_valid = length
-    elif np.any(bad):
-        last = int(np.nonzero(bad)[0][-1])
-        t_valid = float(time[min(last + 1, time.size - 1)])
-    else:
-        t_valid = float(time[0])
+    t_valid = first_time_after(time, bad) if settled_ok else length
     flag = np.asarray(flag, dtype=float)
     before = time < t_valid
     flag_early = float(np.max(flag[before])) if np.any(before) else 0.0
@@ -332,12 +335,7 @@ def tap_settling(time, taps, settle_share=0.1, band=0.01):
             raise MeasureError(f"a tap settles at {final:g} V, not above 0 V")
         overshoot = max(overshoot, 100 * (float(np.max(wave)) / final - 1))
         outside |= np.abs(wave - final) > band * final
-    if np.any(outside):
-        last = int(np.nonzero(outside)[0][-1])
-        settle = float(time[min(last + 1, time.size - 1)])
-    else:
-        settle = float(time[0])
-    return overshoot, settle
+    return overshoot, first_time_after(time, outside)
 
 
 def window_pulse_max(time, comparators, vdd):
