@@ -130,6 +130,15 @@ With ff devices and wcs passives at 1.08 V the hot tap moves 0.123 % from
 the trimmed budget allows, which is about 0.4 C of hot trip error. The case
 is listed in ``signoff/pending``.
 
+An operating point of the core at that crossing and 90 C, at 1.02 and
+1.32 V, shows where the change comes from. V_R1 rises 0.09 % and the hot
+string mirror adds about 0.03 %. M2's drain ``c2`` rises 7.3 mV with the
+supply and M1's drain ``c1`` 5.2 mV, so the pair's drain terms cancel only in
+part, and M2 runs at about 5.3 UT of drain voltage there, where the weak
+inversion drain term is still 0.5 % of its current by hand. NMOS cascodes of twice
+the length (40u x 4u, with ``xcb1`` at 32u x 4u) were tried, and the figure
+rose to 0.138 % (core bench, ff_wcs), so they were not kept.
+
 The ready delay is set by rppd and MIM against a fixed fraction of the
 supply, so it spans 5.92 to 9.17 us over the crossings, -40 to 125 C and the
 signed-off corners, 1.55 times. Its shortest value exceeds the longest window
