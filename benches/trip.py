@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -132,6 +133,25 @@ def transient(step, stop, largest, retry, uic=False):
             f"  tran {step:g} {stop:g} 0 {RETRY_STEP / 5:g}{start}\n"
             f"  {LOOSE_STEPS}"
             "end\n")
+
+
+# ngspice prints this once for every transient attempt that it gives up
+STOPPED = re.compile(r"Timestep too small")
+
+
+def retries(folder):
+    """Transient attempts in the decks of a run that stopped with "timestep
+    too small" and were run again; a deck without its log fails."""
+    decks = sorted(Path(folder).glob("*.sp"))
+    if not decks:
+        raise measure.MeasureError(f"{folder}: no decks")
+    count = 0
+    for deck_path in decks:
+        log = deck_path.with_suffix(".log")
+        if not log.is_file():
+            raise measure.MeasureError(f"{deck_path.name}: no log")
+        count += len(STOPPED.findall(log.read_text()))
+    return count
 
 
 def codes(cold, hot):
@@ -701,6 +721,7 @@ def main():
         "code_margin": min(min(code, 15 - code) for code in chosen),
         "code_law_err_pct": law_error,
         "trim_late_pct": movement * 100,
+        "tran_retries": retries(folder),
     }
     if mid:
         figures["err_cold_untrimmed_c"], figures["err_hot_untrimmed_c"] = measure.trip_errors(

@@ -141,6 +141,13 @@ xnclr  dout   enable_b  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  $ 2 nA off at f
 xpdet  busy   dout    vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.3u   $ gate size, beats xnlim by far with dout low
 xnlim  busy   nbias   vss    vss  sg13_lv_nmos  w=2.5u  l=8u    $ as xntail, pulls busy down once xpdet is off
 
+* Only the 59 nA of xnlim and a PMOS in weak inversion hold busy as it falls,
+* so a transient step of 300 ns across the end of the delay lost Newton on it
+* and stopped with a timestep too small. A minimum MIM on busy removes those
+* stops and adds tens of ns to a delay of microseconds (design failures,
+* section 3.11).
+xcbusy  busy  vss  cap_cmim  w=1.2u  l=1.2u  $ 2.2 fF, near the minimum MIM width of 1.14u
+
 * minimum inverter, squares the slow busy edge
 xpdone  ramp_done  busy  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.3u
 xndone  ramp_done  busy  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u

@@ -580,8 +580,9 @@ comparator and the same core gave every figure, with stops in its trim and
 cold fine transients that the retries mended. The comparator change moved
 which runs stop rather than removing every stop. With the final 3u x 8u
 loads every sample gave its figures, and six trim transients and four cold
-fine sweeps stopped once and went through on the retries. The cause of these
-remaining stops is open.
+fine sweeps stopped once and went through on the retries. Most of these
+remaining stops came from the ready block's busy node and from the core's
+trim multiplexer, not from the comparator (section 3.11).
 
 2.7 Hysteresis spread under mismatch
 ------------------------------------
@@ -855,6 +856,69 @@ prints the longest window pulse so that a row holds it under the shortest
 delay (5.92 us at cross). A flag that reads inside the window at 86 C is
 the worse failure, so the start-up at slow stays open with the core's
 power-up of section 1.11.
+
+3.11 Transients stopped at the end of the ready delay
+----------------------------------------------------
+
+The trip bench's trim transient stopped once in its loose first pass (300 ns
+largest step, trtol=25) in about one sample in four at slow and went through
+on the bench's retry. Its first 22 us were run alone for the 30 mismatch
+samples at slow, with the vref wire load at 30 and 31 fF, and 14 of these 60
+runs stopped. Eight stopped between 18.2 and 19.2 us, as the ready delay
+ended, four between 0.83 and 0.95 us of the supply ramp, one at 2.7 us and
+one at 10.3 us. Every message named vref (section 2.6).
+
+At the end of the delay dout stood at 0.6 to 0.8 V and busy had just left
+vdd. Only xnlim (59 nA) and xpdet in weak inversion hold busy there, so a
+300 ns step sees almost no conductance and only a few fF on it, and Newton
+lost the node. In a run with 50 ns steps the whole chain from busy through
+the done latch to the flag switched within one 10 ns step. Because any
+change of the circuit moves the step sequence, the node was found by
+counting. Sample 5 was restarted from its state at 18 us with the largest
+step swept from 200 to 390 ns in 10 ns steps, and small capacitors (ideal,
+for the search only) were added to groups of nodes. The results are listed
+in the next table.
+
+===============================================================  ========
+Added to the restarts of sample 5                                Stopped
+===============================================================  ========
+nothing                                                          6 of 20
+0.1 fF on every node of the core, comparators, XOR or ready       6 to 8
+1 fF on the done latch, its stack nodes and the flag gate        6 of 20
+1 fF on dout, dmir and dtail                                     5 of 20
+1 fF on ramp_done                                                6 of 20
+1 fF on busy                                                     2 of 20
+3 fF on busy and ramp_done                                       0 of 20
+cap_cmim 1.2u x 1.2u on busy                                     0 of 20
+===============================================================  ========
+
+The same 60 runs were then counted with kit capacitors in the cells. The
+results are listed in the next table.
+
+=========================================================  =======  =====  ===========
+Capacitors added                                           Stopped  Ramp   End of delay
+=========================================================  =======  =====  ===========
+none                                                       14       5      8
+2u x 2u on lat1 and lat2                                   12       4      6
+1.2u x 1.2u on every stack node of the XOR and ready       14       4      8
+same, and on the 14 inner nodes of each trim multiplexer   12       0      9
+1.2u x 1.2u on busy                                        4        3      0
+=========================================================  =======  =====  ===========
+
+The ready block now has the 1.2u x 1.2u MIM on busy (``xcbusy``, 2.2 fF).
+The stack nodes that only leakage drives (section 4.11) did not cause these
+stops, so they keep no capacitor.
+
+The stops in the supply ramp come from the core's trim multiplexer. At
+0.33 V the bit buffers have not resolved, every transmission gate is off,
+and the multiplexer's inner nodes float on leakage at 0.17 to 0.20 V while
+the taps sit at 6 mV. In sample 7, 0.1 fF on one inner node of the cold
+multiplexer (m0a, m1a or m2a) let the run through its stop at 0.837 us with
+the same 18 time points before it, while 1 fF on every node of either
+comparator, of the XOR or of the 644 string nodes did not. In sample 13 the
+same held for m2a of either multiplexer. The multiplexer is part of the core
+and keeps its nodes as drawn, so these stops stay open with the core, as
+does the stop near 10 us.
 
 4. Benches
 ==========

@@ -129,6 +129,25 @@ def test_transient_runs_again_with_the_small_step_after_an_abort():
     assert lines[5:] == ["  option trtol=7", "  tran 3e-08 8e-05 0 1e-08 uic", "  option trtol=25", "end"]
 
 
+STOP_LINE = 'doAnalyses: TRAN:  Timestep too small; time = 1.8e-05, timestep = 3.75e-19: trouble with node "vref"\n'
+
+
+def test_retries_counts_every_stopped_attempt_in_the_deck_logs(tmp_path):
+    for name, stops in (("trim", 2), ("fine_cold_fall_trimmed", 1), ("coarse_trimmed", 0)):
+        (tmp_path / f"{name}.sp").write_text("* deck\n")
+        (tmp_path / f"{name}.log").write_text("Doing analysis\n" + STOP_LINE * stops + "tran simulation(s) aborted\n")
+    (tmp_path / "command.log").write_text(STOP_LINE * 5)
+    assert trip.retries(tmp_path) == 3
+
+
+def test_retries_fails_without_decks_or_with_a_deck_that_left_no_log(tmp_path):
+    with pytest.raises(trip.measure.MeasureError):
+        trip.retries(tmp_path)
+    (tmp_path / "trim.sp").write_text("* deck\n")
+    with pytest.raises(trip.measure.MeasureError):
+        trip.retries(tmp_path)
+
+
 def test_parse_codes_known_and_garbled():
     assert trip.parse_codes("0,0") == (0, 0)
     assert trip.parse_codes("9,6") == (9, 6)
