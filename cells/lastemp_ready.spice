@@ -144,8 +144,8 @@ xnlim  busy   nbias   vss    vss  sg13_lv_nmos  w=2.5u  l=8u    $ as xntail, pul
 * Only the 59 nA of xnlim and a PMOS in weak inversion hold busy as it falls,
 * so a transient step of 300 ns across the end of the delay lost Newton on it
 * and stopped with a timestep too small. A minimum MIM on busy removes those
-* stops and adds tens of ns to a delay of microseconds (design failures,
-* section 3.11).
+* stops and lengthens the delay by 0.12 us or less (ready bench, every
+* corner; design failures, section 3.11).
 xcbusy  busy  vss  cap_cmim  w=1.2u  l=1.2u  $ 2.2 fF, near the minimum MIM width of 1.14u
 
 * minimum inverter, squares the slow busy edge

@@ -858,7 +858,7 @@ the worse failure, so the start-up at slow stays open with the core's
 power-up of section 1.11.
 
 3.11 Transients stopped at the end of the ready delay
-----------------------------------------------------
+-----------------------------------------------------
 
 The trip bench's trim transient stopped once in its loose first pass (300 ns
 largest step, trtol=25) in about one sample in four at slow and went through
@@ -879,35 +879,59 @@ step swept from 200 to 390 ns in 10 ns steps, and small capacitors (ideal,
 for the search only) were added to groups of nodes. The results are listed
 in the next table.
 
-===============================================================  ========
+===============================================================  ============
 Added to the restarts of sample 5                                Stopped
-===============================================================  ========
+===============================================================  ============
 nothing                                                          6 of 20
-0.1 fF on every node of the core, comparators, XOR or ready       6 to 8
+0.1 fF on every node of the core, comparators, XOR or ready      6 to 8 of 20
 1 fF on the done latch, its stack nodes and the flag gate        6 of 20
 1 fF on dout, dmir and dtail                                     5 of 20
 1 fF on ramp_done                                                6 of 20
 1 fF on busy                                                     2 of 20
 3 fF on busy and ramp_done                                       0 of 20
 cap_cmim 1.2u x 1.2u on busy                                     0 of 20
-===============================================================  ========
+===============================================================  ============
 
 The same 60 runs were then counted with kit capacitors in the cells. The
-results are listed in the next table.
+next table lists the stops in all, in the supply ramp (before 3 us), near
+10 us and at the end of the delay.
 
-=========================================================  =======  =====  ===========
-Capacitors added                                           Stopped  Ramp   End of delay
-=========================================================  =======  =====  ===========
-none                                                       14       5      8
-2u x 2u on lat1 and lat2                                   12       4      6
-1.2u x 1.2u on every stack node of the XOR and ready       14       4      8
-same, and on the 14 inner nodes of each trim multiplexer   12       0      9
-1.2u x 1.2u on busy                                        4        3      0
-=========================================================  =======  =====  ===========
+=========================================================  =====  =====  =====  =========
+Capacitors added                                           All    Ramp   10 us  Delay end
+=========================================================  =====  =====  =====  =========
+none                                                       14     5      1      8
+2u x 2u on lat1 and lat2                                   12     4      2      6
+1.2u x 1.2u on every stack node of the XOR and ready       14     4      2      8
+same, and on the 14 inner nodes of each trim multiplexer   12     0      3      9
+1.2u x 1.2u on busy                                        4      3      1      0
+=========================================================  =====  =====  =====  =========
 
 The ready block now has the 1.2u x 1.2u MIM on busy (``xcbusy``, 2.2 fF).
+It slows the fall of busy, so the ready bench's delays grew by up to
+0.12 us (``signoff sim benches/blocks.toml ready --corner
+tt,slow,fast,cross``). The shortest delay went from 5.92 to 6.02 us at
+cross, and the typical one from 7.41 to 7.42 us at tt and from 8.95 to
+8.96 us at slow. Every other figure of the ready bench moved by less than
+0.2 %, except the restart error, which stayed within 0.08 us. The trip
+bench at tt gave the same trip points.
+
 The stack nodes that only leakage drives (section 4.11) did not cause these
 stops, so they keep no capacitor.
+
+The whole trip bench at slow and 1.08 V over 30 samples (``signoff sim
+signoff/lastemp_guard.toml trip --corner slow --at vdd=1.08 --samples 30``)
+gives the counts in the next table. The bench prints them as
+``tran_retries``, the transient attempts of a run that stopped and ran
+again. Every trip figure and row stayed the same.
+
+=====================================  ======  =====
+Stopped transients                     Before  After
+=====================================  ======  =====
+trim, supply ramp                      3       2
+trim, end of the delay                 3       0
+trim, 10.3 us                          1       0
+flip of a cold fine sweep              2       0
+=====================================  ======  =====
 
 The stops in the supply ramp come from the core's trim multiplexer. At
 0.33 V the bit buffers have not resolved, every transmission gate is off,
@@ -916,9 +940,9 @@ the taps sit at 6 mV. In sample 7, 0.1 fF on one inner node of the cold
 multiplexer (m0a, m1a or m2a) let the run through its stop at 0.837 us with
 the same 18 time points before it, while 1 fF on every node of either
 comparator, of the XOR or of the 644 string nodes did not. In sample 13 the
-same held for m2a of either multiplexer. The multiplexer is part of the core
-and keeps its nodes as drawn, so these stops stay open with the core, as
-does the stop near 10 us.
+same held for m2a of either multiplexer. The multiplexer is part of the core,
+which is left unchanged here, so these stops stay open, as does the stop
+near 10 us, whose node was not searched.
 
 4. Benches
 ==========
