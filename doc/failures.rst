@@ -907,13 +907,17 @@ same, and on the 14 inner nodes of each trim multiplexer   12     0      3      
 =========================================================  =====  =====  =====  =========
 
 The ready block now has the 1.2u x 1.2u MIM on busy (``xcbusy``, 2.2 fF).
+Placed beside busy's devices it moves the mismatch draws of the devices
+after it, and the 60 runs gave the same counts (4, 3, 1 and 0).
 It slows the fall of busy, so the ready bench's delays grew by up to
 0.12 us (``signoff sim benches/blocks.toml ready --corner
 tt,slow,fast,cross``). The shortest delay went from 5.92 to 6.02 us at
 cross, and the typical one from 7.41 to 7.42 us at tt and from 8.95 to
 8.96 us at slow. Every other figure of the ready bench moved by less than
 0.2 %, except the restart error, which stayed within 0.08 us. The trip
-bench at tt gave the same trip points.
+bench at tt gave the same trip points. The power-up bench at fast and -40 C
+and the supply-step bench at tt and 0 C ran without a stop before and after,
+and t_valid stayed at 6.30 us.
 
 The stack nodes that only leakage drives (section 4.11) did not cause these
 stops, so they keep no capacitor.
