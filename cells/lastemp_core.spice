@@ -204,6 +204,18 @@ xcb1 vcas1 vcas1 c2  vss sg13_lv_nmos w=16u l=2u ng=2
 xpb  pcas pcas  vdd vdd sg13_lv_pmos w=1.7u l=12u
 xsb  pcas nbias vss vss sg13_lv_nmos w=6u l=6u
 
+* pcas sink while the core is off
+* A weak sink on the start-up's sense node biases the pcas diode before
+* nbias exists, so the cascodes conduct while the supply ramps. Holding
+* pcas at vss instead (0.3u x 1u switch) kicked the mirrors off at release
+* and the start-up oscillated at fast and -40 C, and 0.15u x 40u let the
+* hot tap overshoot at fast and 74 C until hot_ok latched. At 125 C the
+* sense node hardly rises, so 18u x 18u keeps pcas low there. It is a
+* sixth of the old 3.2 pF hold, so pcas follows a supply step (design
+* failures, section 1.15).
+xpcs pcas sense vss vss sg13_lv_nmos w=0.15u l=10u
+xcpc pcas vss   cap_cmim w=18u l=18u
+
 * bias output
 * 0.30 I into a diode at 150 nA/sq (IC 0.2, gm/ID 27, sizing tables,
 * section 4), and every nbias copy runs near that density.
@@ -217,21 +229,16 @@ xnb nbias nbias vss vss sg13_lv_nmos w=6u l=6u
 xm9  pdbias pg     vdd vdd sg13_lv_pmos w=1u   l=8u    ; a quarter of xm7
 xnpd pdbias pdbias vss vss sg13_lv_nmos w=1.5u l=6u    ; a quarter of xnb
 
-* supply-ramp holds
-* pcas starts low, so the cascodes conduct while the supply ramps, and pg
-* follows vdd, so the mirrors stay off until the injector turns them on.
-* pcas must stay below its final value until the core has settled, because
-* a high pcas pushes the mirrors towards triode and pg below its final
-* value. 46u x 46u does so at tt and 27 C, where 26u x 26u let the taps
-* overshoot by 3.6 % (core-only transient). 13u x 13u on pg is enough to
-* hold the mirrors off and lets pg follow the pair sooner (design failures,
-* section 1.11).
-xcpc pcas vss cap_cmim w=46u l=46u
+* supply-ramp hold
+* pg follows vdd, so the mirrors stay off until the injector turns them on.
+* 13u x 13u is enough to hold the mirrors off and lets pg follow the pair
+* sooner (design failures, section 1.11).
 xcpg pg   vdd cap_cmim w=13u l=13u
 
 * start-up
 * The injector moves charge from pg to dr1 until the nbias copy (xsn, twice
-* xnb) outruns the pull-up, so the mirrors turn on and dr1 rises with them.
+* xnb) and the pair sense (xsd against xsp) outrun the pull-up, so the
+* mirrors turn on and dr1 rises with them.
 * Its current flows through the mirror diode, so a long injector keeps pg
 * from falling below its final value while it runs (design failures,
 * section 1.11). Injecting into ng instead drove the pair ahead of dr1, and
@@ -241,6 +248,21 @@ xcpg pg   vdd cap_cmim w=13u l=13u
 xpu  sense vss   vdd vdd sg13_lv_pmos w=0.15u l=40u       ; 0.14 uA at 27 C in strong inversion
 xsn  sense nbias vss vss sg13_lv_nmos w=12u   l=6u ng=2   ; twice xnb, holds sense low once running
 xinj pg    sense dr1 vss sg13_lv_nmos w=0.15u l=20u       ; 40u gave 0.64 % at cross and 74 C and 19 us at slow and -40 C
+
+* pair sense
+* A copy of M1 sinks from sense against 4/7 of a mirror unit, so sense is
+* pulled low once the mirror current falls below about twice the current
+* that M1 takes at the present ng. M2 carries K times M1's current at zero
+* current and the same current when settled, so this is the pair's own
+* distance from balance and does not follow the pull-up's spread over the
+* corners. The copy sits on vss at a sixth of M1's W/L. Settled, src lies
+* 1.9 UT above vss (2 I through six units, I through R1's thirteen at
+* UT ln 8), so the copy then carries 1.15 times M1's current. With its
+* source on src the sensed current flowed into src and cut the M1 loop's
+* DC gain from 66 to 40 dB (loop bench, tt). Without the pair sense the
+* taps overshot by 39 % at fast and -40 C (design failures, section 1.16).
+xsp  sense pg vdd vdd sg13_lv_pmos w=8u    l=8u        ; 4/7 of xm3
+xsd  sense ng vss vss sg13_lv_nmos w=10.8u l=4u ng=2   ; M1 at 1/6
 
 * hot string, 117 unit pairs
 xsh01 h008 vss vss lastemp_rpair8

@@ -34,6 +34,7 @@ BIAS = [
     ("xm7",   "pmos", 4.0,   8.0,  1,  "nbias", "pg",    "vdd",  "mirror"),
     ("xm8",   "pmos", 1.0,   8.0,  1,  "d8",    "pg",    "vdd",  "mirror"),
     ("xm9",   "pmos", 1.0,   8.0,  1,  "pdbias", "pg",   "vdd",  "mirror"),
+    ("xsp",   "pmos", 8.0,   8.0,  1,  "sense", "pg",    "vdd",  "mirror"),
     ("xp3",   "pmos", 28.0,  4.0,  4,  "pg",    "pcas",  "d3",   "cascode"),
     ("xp4",   "pmos", 28.0,  4.0,  4,  "dr1",   "pcas",  "d4",   "cascode"),
     ("xp5h",  "pmos", 56.0,  4.0,  8,  HOT_TOP, "pcas",  "dh",   "cascode"),
@@ -52,9 +53,11 @@ BIAS = [
     ("xnpd",  "nmos", 1.5,   6.0,  1,  "pdbias", "pdbias", "vss", "bias_n"),
     ("xsn",   "nmos", 12.0,  6.0,  2,  "sense", "nbias", "vss",  "bias_n"),
     ("xinj",  "nmos", 0.15,  20.0, 1,  "pg",    "sense", "dr1",  "bias_n"),
+    ("xsd",   "nmos", 10.8,  4.0,  2,  "sense", "ng",    "vss",  "bias_n"),
+    ("xpcs",  "nmos", 0.15,  10.0, 1,  "pcas",  "sense", "vss",  "bias_n"),
     ("xcd1",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
     ("xcd2",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
-    ("xcpc",  "cmim", 46.0,  46.0, 1,  "pcas",  "vss",   None,   "bias_n"),
+    ("xcpc",  "cmim", 18.0,  18.0, 1,  "pcas",  "vss",   None,   "bias_n"),
     ("xcpg",  "cmim", 13.0,  13.0, 1,  "pg",    "vdd",   None,   "bias_n"),
 ] + [
     (f"xpd_{pin}", "nmos", 1.0, 12.0, 1, pin, "pdbias", "vss", "bias_n")
