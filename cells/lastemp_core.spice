@@ -237,8 +237,7 @@ xcpg pg   vdd cap_cmim w=13u l=13u
 
 * start-up
 * The injector moves charge from pg to dr1 until the nbias copy (xsn, twice
-* xnb) and the pair sense (xsd against xsp) outrun the pull-up, so the
-* mirrors turn on and dr1 rises with them.
+* xnb) outruns the pull-up, so the mirrors turn on and dr1 rises with them.
 * Its current flows through the mirror diode, so a long injector keeps pg
 * from falling below its final value while it runs (design failures,
 * section 1.11). Injecting into ng instead drove the pair ahead of dr1, and
@@ -248,21 +247,6 @@ xcpg pg   vdd cap_cmim w=13u l=13u
 xpu  sense vss   vdd vdd sg13_lv_pmos w=0.15u l=40u       ; 0.14 uA at 27 C in strong inversion
 xsn  sense nbias vss vss sg13_lv_nmos w=12u   l=6u ng=2   ; twice xnb, holds sense low once running
 xinj pg    sense dr1 vss sg13_lv_nmos w=0.15u l=20u       ; 40u gave 0.64 % at cross and 74 C and 19 us at slow and -40 C
-
-* pair sense
-* A copy of M1 sinks from sense against 4/7 of a mirror unit, so sense is
-* pulled low once the mirror current falls below about twice the current
-* that M1 takes at the present ng. M2 carries K times M1's current at zero
-* current and the same current when settled, so this is the pair's own
-* distance from balance and does not follow the pull-up's spread over the
-* corners. The copy sits on vss at a sixth of M1's W/L. Settled, src lies
-* 1.9 UT above vss (2 I through six units, I through R1's thirteen at
-* UT ln 8), so the copy then carries 1.15 times M1's current. With its
-* source on src the sensed current flowed into src and cut the M1 loop's
-* DC gain from 66 to 40 dB (loop bench, tt). Without the pair sense the
-* taps overshot by 39 % at fast and -40 C (design failures, section 1.16).
-xsp  sense pg vdd vdd sg13_lv_pmos w=8u    l=8u        ; 4/7 of xm3
-xsd  sense ng vss vss sg13_lv_nmos w=10.8u l=4u ng=2   ; M1 at 1/6
 
 * hot string, 117 unit pairs
 xsh01 h008 vss vss lastemp_rpair8

@@ -383,6 +383,8 @@ fast       86 C    0.01 %      6.8 us      7.0 us
 fast       125 C   0.01 %      6.1 us      6.1 us
 =========  ======  ==========  ==========  =======
 
+The start-up was reworked with the ``pcas`` bias in section 1.16.
+
 1.12 Hot tap sigma above 0.7 % (open)
 -------------------------------------
 
@@ -438,23 +440,140 @@ pull-down current is unchanged (49 nA at cross, core bench). The trip
 bench's trim settling moved from 0.030 % to 0.027 % at tt, so the coupling
 was a small part of it (section 1.13).
 
-1.15 The flag falls after a supply step down (open)
---------------------------------------------------
+1.15 The flag falls after a supply step down
+--------------------------------------------
 
-With the revised core the flag falls inside the window after the supply
-steps from 1.32 to 1.08 V in 100 ns, at 0 and 74 C at every corner
+With the revised core the flag fell inside the window after the supply
+stepped from 1.32 to 1.08 V in 100 ns, at 0 and 74 C at every corner
 (``signoff sim signoff/lastemp_guard.toml failsafe_step``, lowest flag at
 53 to 62 us against the step at 50 us). The landed core held the flag at
-0.9986 vdd there. The PMOS cascodes' gate ``pcas`` is held to vss by
-3.2 pF (``xcpc``) so that the cascodes conduct during the supply ramp, and
-a falling supply then cuts the cascodes off until ``xsb`` discharges
-``pcas``, so the taps fall and cold_ok drops. Two attempts at tt and fast
-(failsafe_step and powerup): the hold from ``pcas`` to vdd kept the
-flag low at fast and 74 C and let the taps overshoot by up to 207 % at
-power-up (fast, -40 C) with the flag never valid at fast and 74 C; the hold
-from ``pcas`` to ``pg`` also missed at fast and 74 C and stopped three
-power-up transients with "timestep too small". The hold to vss stays, and
-the case is listed in ``signoff/pending``.
+0.9986 vdd there. The PMOS cascodes' gate ``pcas`` was held to vss by
+3.2 pF (``xcpc``) so that the cascodes conducted during the supply ramp,
+and a falling supply then cut the cascodes off until ``xsb`` discharged
+``pcas``, so the taps fell by 15 to 17 % (tt, 74 C) and cold_ok dropped.
+Two attempts at tt and fast (failsafe_step and powerup) missed: the hold
+from ``pcas`` to vdd kept the flag low at fast and 74 C and let the taps
+overshoot by up to 207 % at power-up (fast, -40 C) with the flag never
+valid at fast and 74 C, and the hold from ``pcas`` to ``pg`` also missed at
+fast and 74 C and stopped three power-up transients with "timestep too
+small".
+
+The third attempt biases ``pcas`` from the start-up instead of holding it.
+A weak sink (``xpcs``, 0.15u x 10u) from ``pcas`` to vss, gated by the
+start-up's sense node, draws current through the ``pcas`` diode while the
+core is off, so the cascodes conduct during the ramp, and releases once the
+core runs. The hold shrank to 18u x 18u (about 0.5 pF). Whole-circuit
+transients at mid-scale codes, with a step from 1.32 to 1.08 V after a
+power-up at 1.32 V, gave the following at the worst corners (largest tap
+dip after the step, overshoot and 1 % settling after the power-up).
+
+=============================================  ==============  ================  ===============
+Variant                                        Step, tt 74 C   Power-up,         Power-up,
+                                                               fast -40 C        other
+=============================================  ==============  ================  ===============
+3.2 pF hold to vss (before)                    flag falls,     48.7 %, 6.3 us    slow -40 C
+                                               taps -17 %                        15.7 us
+switch 0.3u x 1u to vss on sense, no hold      flag held,      38 %, 18.7 us     slow -40 C
+                                               taps -2.5 %     (oscillates)      19.1 us
+the same, ``xsb`` and ``xpb`` four times wider                 39 %, 10.2 us
+sink 0.15u x 40u, no hold                                      53 %, 6.6 us      fast 74 C
+                                                                                 hot_ok latched
+sink 0.15u x 10u, no hold                      flag held,      39 %, 5.5 us      tt 125 C 4.2 %,
+                                               taps -2.5 %                       fast 125 C 24 %
+sink 0.15u x 10u, 18u x 18u hold               flag held,      39 %, 5.8 us      tt 125 C 0.0 %,
+                                               taps -3.2 %                       fast 125 C 0.01 %
+=============================================  ==============  ================  ===============
+
+The switch to vss held ``pcas`` 0.8 V below its final value at fast and
+-40 C, and its release coupled through the cascodes' gates into ``pg``, so
+the mirrors switched off, the sense node rose again and the start-up ran
+in a relaxation loop. The weak sink only lets the ``pcas`` diode conduct,
+so ``pcas`` starts near its final value. At 125 C the sense node hardly
+rises, because the core starts from leakage, and without a hold ``pcas``
+sat near vdd while the mirrors came up. The small hold covers that case
+and is a sixth of the old one.
+
+The step bench now holds the flag at tt, fast and cross at 0 and 74 C
+(0.9986 vdd at the lowest, with the pair sense of section 1.16). At slow
+and 0 C it still reads the flag low, because the flag becomes valid only
+26 us after the ramp, later than the 25 us from which the bench reads it
+(section 1.16). The step itself is no longer the cause there.
+
+1.16 Start-up and cascode bias as one design (open)
+---------------------------------------------------
+
+The start-up and the ``pcas`` bias of section 1.15 were reworked together
+against the four power-up rows. The whole-circuit power-up transients below
+ran at mid-scale codes (8 and 8) with the ramp of the power-up bench. Each
+figure is the overshoot of the taps and their 1 % settling from the start
+of the ramp. All variants carry the ``pcas`` sink of section 1.15 (0.15u x
+10u) without or with its small hold.
+
+=====================================================  ================  ================  ================
+Variant                                                fast, -40 C       slow, -40 C       other
+=====================================================  ================  ================  ================
+injector 0.3u x 20u                                    87 %, 5.9 us      13.5 us           cross 74 C 8.0 us
+injector 0.3u x 10u                                    114 %, 6.0 us     12.1 us           cross 74 C 7.0 us
+injector 0.3u x 10u, ``xsn`` four times wider          109 %, 7.6 us     12.6 us
+``xsn`` on a small copy leg of its own (0.5u x 2u      0.00 %, 8.4 us    29 us             cross 74 C 11 us
+diode from a 1u x 8u mirror, ``xsn`` 4u x 2u)
+the same, ``xsn`` 8u x 2u                              0.00 %, 10.2 us   not settled       cross 74 C 13 us
+the copy leg, injector 0.3u x 20u                      0.00 %, 6.4 us    24 us
+the copy leg, injector 0.3u x 10u                      1.8 %, 4.7 us     21 us
+the copy leg, injector 0.6u x 10u                      21 %, 5.2 us      15.1 us
+the copy leg, a second injector from vdd into          103 %, 7.2 us     12.9 us
+``dr1`` (0.15u x 10u)
+1.1 pF on ``dr1``, follower sink twice as wide         128 %, 9.6 us     25 %, 15.5 us     cross 74 C 7.7 us
+=====================================================  ================  ================  ================
+
+Every start-up that brought the slow corner in sooner overshot at fast and
+-40 C, and every one that ended the overshoot settled later at slow. The
+release point is where the nbias copy outruns the pull-up ``xpu``, a
+strong-inversion PMOS whose current changes about three times from ss at
+1.08 V to ff at 1.32 V, while the final core current changes by 1.67
+(rhigh wcs to bcs). The injector therefore ran until about 40 % of the
+final current at slow and -40 C and until the full current at fast and
+-40 C, where the lag of ``nbias`` (about 400 um2 of gates) held it on
+past that point. A copy leg without the lag ended the overshoot but
+released the slow corner still earlier. After an early release the core
+decayed again, because ``dr1`` was still far below its final value
+(1.6 pC into 2.2 pF at slow and -40 C) and the mirrors ran ahead of the
+pair.
+
+The pair sense compares the mirror current with M1's current at the same
+``ng``. A copy of M1 (``xsd``) sinks from the sense node against a copy of
+the mirror (``xsp``), beside the nbias copy. M2 carries K times M1's
+current at zero current and the same current once settled, so the sense
+releases at a fixed distance from balance at every corner. With the
+mirror copy at 0.5 of a unit, the following was found (power-up transients
+as above, and the loop bench at tt).
+
+=====================================================  ================  ================  ================
+Pair sense                                             fast, -40 C       fast, 0 C         slow, 0 C
+=====================================================  ================  ================  ================
+none (the core of section 1.15)                        39 %, 5.8 us      15 %, 5.7 us      14.8 us
+copy of M1 at 3/4, on src                              5.0 %, 6.8 us                       15.4 us
+the same, injector 0.3u x 10u                          62 %, 5.4 us      35 %, 5.4 us      11.4 us
+copy of M1 at 1, on src                                0.35 %, 7.0 us    0.06 %, 6.7 us    15.6 us
+the same, injector 0.3u x 10u                          57 %, 5.3 us      29 %, 5.3 us      11.5 us
+the same, injector 0.3u x 20u                          28 %, 4.3 us      12 %, 4.3 us      13.2 us
+copy of M1 at 1.5, on src, injector 0.3u x 20u         23 %, 5.3 us      6.1 %, 3.6 us     13.5 us
+copy of M1 at 1, on src, three units of source         0.00 %, 7.5 us                      14.7 us
+resistor
+mirror copy and M1 copy alone, ``xsn`` and ``xpu``     sense rose only after 3 to 5 us,    18.0 us
+removed, pull-up three 0.15u x 40u in series
+=====================================================  ================  ================  ================
+
+With the copy of M1 on ``src`` the loop bench read the M1 loop's DC gain
+as 40 dB instead of 66 dB at tt and -40 C, because the sensed current
+flowed into ``src``. The copy now sits on vss at a sixth of M1's W/L and
+carries 1.15 times M1's current when settled (src is 1.9 UT), against
+4/7 of a mirror unit, and the loop bench reads 59.7 to 61.6 degrees at
+tt. Three units of source resistor left ``ng`` at 51 mV at fast and
+125 C, below the 0.1 V that the follower sink needs, and gained little.
+A stronger injector still overshot with the pair sense, because the
+charge it moves in the last microsecond before release already carries
+the mirrors past their final current.
 
 2. Comparator
 =============
