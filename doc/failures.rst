@@ -440,8 +440,8 @@ pull-down current is unchanged (49 nA at cross, core bench). The trip
 bench's trim settling moved from 0.030 % to 0.027 % at tt, so the coupling
 was a small part of it (section 1.13).
 
-1.15 The flag falls after a supply step down
---------------------------------------------
+1.15 The flag falls after a supply step down (open)
+---------------------------------------------------
 
 With the revised core the flag fell inside the window after the supply
 stepped from 1.32 to 1.08 V in 100 ns, at 0 and 74 C at every corner
@@ -493,11 +493,14 @@ rises, because the core starts from leakage, and without a hold ``pcas``
 sat near vdd while the mirrors came up. The small hold covers that case
 and is a sixth of the old one.
 
-The step bench now holds the flag at tt, fast and cross at 0 and 74 C
-(0.9986 vdd at the lowest, with the pair sense of section 1.16). At slow
-and 0 C it still reads the flag low, because the flag becomes valid only
-26 us after the ramp, later than the 25 us from which the bench reads it
-(section 1.16). The step itself is no longer the cause there.
+The step bench now holds the flag inside the window at tt, fast and cross
+at 0 and 74 C (0.9987 vdd at the lowest). At slow and 0 C it still reads
+the flag low, because the flag becomes valid only 25.8 us after the ramp at
+1.08 V, later than the 25 us from which the bench reads it (section 1.16).
+Its fast run at 86 C stopped at 5.14 us, before the steps, with a timestep
+too small on ``vref`` (the failure of section 2.6), so supply_step_outside
+has no value at fast. The same run without the hold, and the power-up bench
+at fast and 86 C with it, ran to the end.
 
 1.16 Start-up and cascode bias as one design (open)
 ---------------------------------------------------
@@ -529,16 +532,15 @@ the copy leg, a second injector from vdd into          103 %, 7.2 us     12.9 us
 Every start-up that brought the slow corner in sooner overshot at fast and
 -40 C, and every one that ended the overshoot settled later at slow. The
 release point is where the nbias copy outruns the pull-up ``xpu``, a
-strong-inversion PMOS whose current changes about three times from ss at
-1.08 V to ff at 1.32 V, while the final core current changes by 1.67
-(rhigh wcs to bcs). The injector therefore ran until about 40 % of the
-final current at slow and -40 C and until the full current at fast and
--40 C, where the lag of ``nbias`` (about 400 um2 of gates) held it on
+strong-inversion PMOS whose current changes, by the square law, about three
+times from ss at 1.08 V to ff at 1.32 V, while the final core current
+changes by 1.67 (rhigh wcs to bcs). The injector therefore ran until about
+40 % of the final current at slow and -40 C and until the full current at
+fast and -40 C, where the lag of ``nbias`` (360 um2 of gates) held it on
 past that point. A copy leg without the lag ended the overshoot but
 released the slow corner still earlier. After an early release the core
-decayed again, because ``dr1`` was still far below its final value
-(1.6 pC into 2.2 pF at slow and -40 C) and the mirrors ran ahead of the
-pair.
+decayed again, because ``dr1`` was still far below its final value (1.6 pC
+into 2.2 pF at slow and -40 C) and the mirrors ran ahead of the pair.
 
 The pair sense compares the mirror current with M1's current at the same
 ``ng``. A copy of M1 (``xsd``) sinks from the sense node against a copy of
@@ -566,14 +568,81 @@ removed, pull-up three 0.15u x 40u in series
 
 With the copy of M1 on ``src`` the loop bench read the M1 loop's DC gain
 as 40 dB instead of 66 dB at tt and -40 C, because the sensed current
-flowed into ``src``. The copy now sits on vss at a sixth of M1's W/L and
-carries 1.15 times M1's current when settled (src is 1.9 UT), against
-4/7 of a mirror unit, and the loop bench reads 59.7 to 61.6 degrees at
-tt. Three units of source resistor left ``ng`` at 51 mV at fast and
+flowed into ``src``. On vss at a sixth of M1's W/L the copy carries 1.15
+times M1's current when settled (src is 1.9 UT above vss), and with 4/7 of
+a mirror unit against it the loop bench read 57.1 to 63.4 degrees at every
+corner. Three units of source resistor left ``ng`` at 51 mV at fast and
 125 C, below the 0.1 V that the follower sink needs, and gained little.
-A stronger injector still overshot with the pair sense, because the
-charge it moves in the last microsecond before release already carries
-the mirrors past their final current.
+
+That pair sense was drawn (DRC and LVS clean) and run on the power-up
+bench at every corner and ten temperatures. The overshoot was 0.084 % or
+less everywhere (fast -40 C 0.000 %, fast 0 C 0.084 %), but the window
+pulse at 86 C grew from 5.73 to 6.25 us at tt and from 5.62 to 6.10 us at
+slow, against 5.8 us, because the final approach through the last 25 % of
+the tap voltage, which the window pulse at 86 C spans, ran later. Its
+operating point in the loop bench at slow and -40 C needed source stepping
+and 2.5 minutes. Moving the release on the same bench gave the following.
+
+=====================================================  ================  ================  ================
+Pair sense variant (power-up bench)                    window pulse,     fast, -40 C       tt, -40 C
+                                                       tt, 86 C
+=====================================================  ================  ================  ================
+copy of M1 at 1.15, mirror copy 4/7                    6.25 us           0.000 %           0.000 %
+copy of M1 at 0.86                                     6.19 us
+injector 0.15u x 14u                                   5.43 us           17.3 %            2.3 %
+injector 0.15u x 14u, copy of M1 at 1.7                5.97 us           12.8 %            0.000 %
+=====================================================  ================  ================  ================
+
+The pair sense was therefore not kept. The core keeps the start-up of
+section 1.11 with the ``pcas`` sink and the small hold of section 1.15,
+for which the power-up bench (``signoff sim signoff/lastemp_guard.toml
+powerup``) gives the following. The overshoot at tt and -40 C fell from
+5.5 to 0.0001 %, on the cross corner from up to 1.02 % to 0.094 % or
+less, and at fast and -40 C from 48.7 to 39.3 %. Fast up to 27 C still
+overshoots and no corner settles by 5 us. The flag becomes valid about
+0.6 us later than before at slow and 0 C (25.8 us) and 1 us later on the
+cross corner at 0 C (18.8 us), so the slow corner stays above the
+specification's 20 us at 0 and 27 C.
+
+=========  ======  ==========  ==========  =======  ============
+Corner     Temp    Overshoot   Settling    t_valid  Window pulse
+=========  ======  ==========  ==========  =======  ============
+tt         -40 C   0.0001 %    8.6 us      8.6 us   none
+tt         -16 C   0.0000 %    8.2 us      8.2 us   none
+tt         0 C     0.086 %     8.1 us      17.0 us  none
+tt         27 C    0.076 %     8.0 us      13.5 us  none
+tt         74 C    0.064 %     7.9 us      12.6 us  none
+tt         86 C    0.046 %     8.0 us      11.0 us  5.73 us
+tt         125 C   0.0005 %    8.5 us      8.5 us   1.74 us
+slow       -40 C   0.001 %     16.5 us     16.5 us  none
+slow       -16 C   0.0002 %    15.1 us     15.1 us  none
+slow       0 C     0.072 %     14.8 us     25.8 us  none
+slow       27 C    0.064 %     13.9 us     20.3 us  none
+slow       74 C    0.050 %     11.9 us     17.7 us  none
+slow       86 C    0.059 %     11.8 us     14.1 us  5.62 us
+slow       125 C   0.001 %     13.4 us     13.4 us  1.94 us
+fast       -40 C   39.29 %     5.8 us      5.8 us   none
+fast       -16 C   24.35 %     5.7 us      5.7 us   none
+fast       0 C     15.13 %     5.7 us      12.8 us  none
+fast       27 C    0.45 %      5.7 us      9.6 us   none
+fast       74 C    0.063 %     5.9 us      9.8 us   none
+fast       86 C    0.018 %     6.2 us      7.3 us   3.31 us
+fast       125 C   0.010 %     5.4 us      5.4 us   1.30 us
+cross      -40 C   0.0008 %    12.4 us     12.4 us  none
+cross      -16 C   0.002 %     11.6 us     11.6 us  none
+cross      0 C     0.059 %     11.6 us     18.8 us  none
+cross      27 C    0.052 %     11.1 us     15.1 us  none
+cross      74 C    0.039 %     9.2 us      13.2 us  none
+cross      86 C    0.094 %     9.2 us      10.2 us  3.30 us
+cross      125 C   0.025 %     11.0 us     11.0 us  1.10 us
+=========  ======  ==========  ==========  =======  ============
+
+Reaching 5 us needs a faster approach through the last quarter of the tap
+voltage at slow and at 86 C, which neither a stronger injector nor an
+earlier or later release gave without overshoot at fast and -40 C. The
+slow mode is the charge of ``dr1`` (2.2 pF) and of ``pg`` through a diode
+conductance of a few uS, stretched by the beta multiplier's loop gain of
+0.60 (loop bench, every corner).
 
 2. Comparator
 =============
