@@ -210,11 +210,12 @@ xsb  pcas nbias vss vss sg13_lv_nmos w=6u l=6u
 * pcas at vss instead (0.3u x 1u switch) kicked the mirrors off at release
 * and the start-up oscillated at fast and -40 C, and 0.15u x 40u let the
 * hot tap overshoot at fast and 74 C until hot_ok latched. At 125 C the
-* sense node hardly rises, so 18u x 18u keeps pcas low there. It is a
-* sixth of the old 3.2 pF hold, so pcas follows a supply step (design
-* failures, section 1.15).
+* sense node hardly rises, so the hold keeps pcas low there. It is under a
+* quarter of the old 3.2 pF hold, so pcas follows a supply step. 18u x 18u
+* did as well, but two whole-circuit transients stopped on vref with it
+* (design failures, section 1.15).
 xpcs pcas sense vss vss sg13_lv_nmos w=0.15u l=10u
-xcpc pcas vss   cap_cmim w=18u l=18u
+xcpc pcas vss   cap_cmim w=22u l=22u
 
 * bias output
 * 0.30 I into a diode at 150 nA/sq (IC 0.2, gm/ID 27, sizing tables,

@@ -482,6 +482,8 @@ sink 0.15u x 10u, no hold                      flag held,      39 %, 5.5 us     
                                                taps -2.5 %                       fast 125 C 24 %
 sink 0.15u x 10u, 18u x 18u hold               flag held,      39 %, 5.8 us      tt 125 C 0.0 %,
                                                taps -3.2 %                       fast 125 C 0.01 %
+sink 0.15u x 10u, 22u x 22u hold (landed)       flag held       39 %, 5.9 us      tt 125 C 0.00 %,
+                                                                                 fast 125 C 0.01 %
 =============================================  ==============  ================  ===============
 
 The switch to vss held ``pcas`` 0.8 V below its final value at fast and
@@ -491,16 +493,17 @@ in a relaxation loop. The weak sink only lets the ``pcas`` diode conduct,
 so ``pcas`` starts near its final value. At 125 C the sense node hardly
 rises, because the core starts from leakage, and without a hold ``pcas``
 sat near vdd while the mirrors came up. The small hold covers that case
-and is a sixth of the old one.
+and is under a quarter of the old one.
 
 The step bench now holds the flag inside the window at tt, fast and cross
-at 0 and 74 C (0.9987 vdd at the lowest). At slow and 0 C it still reads
+at 0 and 74 C (0.9986 vdd at the lowest). At slow and 0 C it still reads
 the flag low, because the flag becomes valid only 25.8 us after the ramp at
 1.08 V, later than the 25 us from which the bench reads it (section 1.16).
-Its fast run at 86 C stopped at 5.14 us, before the steps, with a timestep
-too small on ``vref`` (the failure of section 2.6), so supply_step_outside
-has no value at fast. The same run without the hold, and the power-up bench
-at fast and 86 C with it, ran to the end.
+With a hold of 18u x 18u the same benches passed at tt, fast and cross, but
+the step bench at fast and 86 C stopped at 5.14 us and the bias bench at
+cross and -40 C at 0.43 us, both with a timestep too small on ``vref`` (the
+failure of section 2.6), so those rows had no value. With 22u x 22u both
+ran to the end.
 
 1.16 Start-up and cascode bias as one design (open)
 ---------------------------------------------------
@@ -594,47 +597,48 @@ injector 0.15u x 14u, copy of M1 at 1.7                5.97 us           12.8 % 
 =====================================================  ================  ================  ================
 
 The pair sense was therefore not kept. The core keeps the start-up of
-section 1.11 with the ``pcas`` sink and the small hold of section 1.15,
+section 1.11 with the ``pcas`` sink and the 22u x 22u hold of section 1.15,
 for which the power-up bench (``signoff sim signoff/lastemp_guard.toml
-powerup``) gives the following. The overshoot at tt and -40 C fell from
-5.5 to 0.0001 %, on the cross corner from up to 1.02 % to 0.094 % or
-less, and at fast and -40 C from 48.7 to 39.3 %. Fast up to 27 C still
-overshoots and no corner settles by 5 us. The flag becomes valid about
-0.6 us later than before at slow and 0 C (25.8 us) and 1 us later on the
-cross corner at 0 C (18.8 us), so the slow corner stays above the
-specification's 20 us at 0 and 27 C.
+powerup``) gives the following. The overshoot at tt and -40 C fell from 5.5
+to 0.0001 %, on the cross corner from up to 1.02 % to 0.10 % or less, at
+fast and 27 C to 0.076 %, and at fast and -40 C from 48.7 to 39.2 %. Fast
+up to 0 C still overshoots and no corner settles by 5 us. The flag becomes
+valid about 0.6 us later than before at slow and 0 C (25.8 us) and 1 us
+later on the cross corner at 0 C (18.9 us), so the slow corner stays above
+the specification's 20 us at 0 and 27 C. The power at tt and 27 C is
+unchanged at 8.50 uW.
 
 =========  ======  ==========  ==========  =======  ============
 Corner     Temp    Overshoot   Settling    t_valid  Window pulse
 =========  ======  ==========  ==========  =======  ============
-tt         -40 C   0.0001 %    8.6 us      8.6 us   none
-tt         -16 C   0.0000 %    8.2 us      8.2 us   none
-tt         0 C     0.086 %     8.1 us      17.0 us  none
-tt         27 C    0.076 %     8.0 us      13.5 us  none
-tt         74 C    0.064 %     7.9 us      12.6 us  none
-tt         86 C    0.046 %     8.0 us      11.0 us  5.73 us
-tt         125 C   0.0005 %    8.5 us      8.5 us   1.74 us
-slow       -40 C   0.001 %     16.5 us     16.5 us  none
-slow       -16 C   0.0002 %    15.1 us     15.1 us  none
-slow       0 C     0.072 %     14.8 us     25.8 us  none
-slow       27 C    0.064 %     13.9 us     20.3 us  none
-slow       74 C    0.050 %     11.9 us     17.7 us  none
-slow       86 C    0.059 %     11.8 us     14.1 us  5.62 us
-slow       125 C   0.001 %     13.4 us     13.4 us  1.94 us
-fast       -40 C   39.29 %     5.8 us      5.8 us   none
-fast       -16 C   24.35 %     5.7 us      5.7 us   none
-fast       0 C     15.13 %     5.7 us      12.8 us  none
-fast       27 C    0.45 %      5.7 us      9.6 us   none
-fast       74 C    0.063 %     5.9 us      9.8 us   none
-fast       86 C    0.018 %     6.2 us      7.3 us   3.31 us
-fast       125 C   0.010 %     5.4 us      5.4 us   1.30 us
-cross      -40 C   0.0008 %    12.4 us     12.4 us  none
-cross      -16 C   0.002 %     11.6 us     11.6 us  none
-cross      0 C     0.059 %     11.6 us     18.8 us  none
-cross      27 C    0.052 %     11.1 us     15.1 us  none
-cross      74 C    0.039 %     9.2 us      13.2 us  none
-cross      86 C    0.094 %     9.2 us      10.2 us  3.30 us
-cross      125 C   0.025 %     11.0 us     11.0 us  1.10 us
+tt         -40 C   0.0000 %    8.6 us      8.6 us   none
+tt         -16 C   0.0000 %    8.3 us      8.3 us   none
+tt         0 C     0.087 %     8.2 us      17.1 us  none
+tt         27 C    0.077 %     8.0 us      13.5 us  none
+tt         74 C    0.066 %     8.0 us      12.7 us  none
+tt         86 C    0.048 %     8.1 us      11.1 us  5.75 us
+tt         125 C   0.002 %     8.6 us      8.6 us   1.73 us
+slow       -40 C   0.001 %     16.6 us     16.6 us  none
+slow       -16 C   0.0006 %    15.2 us     15.2 us  none
+slow       0 C     0.073 %     14.8 us     25.8 us  none
+slow       27 C    0.065 %     14.0 us     20.3 us  none
+slow       74 C    0.052 %     11.9 us     17.7 us  none
+slow       86 C    0.065 %     11.8 us     14.1 us  5.64 us
+slow       125 C   0.004 %     13.4 us     13.4 us  1.95 us
+fast       -40 C   39.23 %     5.9 us      5.9 us   none
+fast       -16 C   24.11 %     5.8 us      5.8 us   none
+fast       0 C     14.77 %     5.8 us      13.1 us  none
+fast       27 C    0.076 %     5.8 us      9.7 us   none
+fast       74 C    0.065 %     6.0 us      9.8 us   none
+fast       86 C    0.021 %     6.2 us      7.4 us   3.32 us
+fast       125 C   0.014 %     5.6 us      5.6 us   1.33 us
+cross      -40 C   0.001 %     12.5 us     12.5 us  none
+cross      -16 C   0.003 %     11.7 us     11.7 us  none
+cross      0 C     0.060 %     11.7 us     18.9 us  none
+cross      27 C    0.053 %     11.1 us     15.1 us  none
+cross      74 C    0.041 %     9.2 us      13.2 us  none
+cross      86 C    0.10 %      9.2 us      10.2 us  3.32 us
+cross      125 C   0.040 %     11.0 us     11.0 us  1.12 us
 =========  ======  ==========  ==========  =======  ============
 
 Reaching 5 us needs a faster approach through the last quarter of the tap

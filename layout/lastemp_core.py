@@ -55,7 +55,7 @@ BIAS = [
     ("xpcs",  "nmos", 0.15,  10.0, 1,  "pcas",  "sense", "vss",  "bias_n"),
     ("xcd1",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
     ("xcd2",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
-    ("xcpc",  "cmim", 18.0,  18.0, 1,  "pcas",  "vss",   None,   "bias_n"),
+    ("xcpc",  "cmim", 22.0,  22.0, 1,  "pcas",  "vss",   None,   "bias_n"),
     ("xcpg",  "cmim", 13.0,  13.0, 1,  "pg",    "vdd",   None,   "bias_n"),
 ] + [
     (f"xpd_{pin}", "nmos", 1.0, 12.0, 1, pin, "pdbias", "vss", "bias_n")
