@@ -204,6 +204,19 @@ xcb1 vcas1 vcas1 c2  vss sg13_lv_nmos w=16u l=2u ng=2
 xpb  pcas pcas  vdd vdd sg13_lv_pmos w=1.7u l=12u
 xsb  pcas nbias vss vss sg13_lv_nmos w=6u l=6u
 
+* pcas sink while the core is off
+* A weak sink on the start-up's sense node biases the pcas diode before
+* nbias exists, so the cascodes conduct while the supply ramps. Holding
+* pcas at vss instead (0.3u x 1u switch) kicked the mirrors off at release
+* and the start-up oscillated at fast and -40 C, and 0.15u x 40u let the
+* hot tap overshoot at fast and 74 C until hot_ok latched. At 125 C the
+* sense node hardly rises, so the hold keeps pcas low there. It is under a
+* quarter of the old 3.2 pF hold, so pcas follows a supply step. 18u x 18u
+* did as well, but two whole-circuit transients stopped on vref with it
+* (design failures, section 1.15).
+xpcs pcas sense vss vss sg13_lv_nmos w=0.15u l=10u
+xcpc pcas vss   cap_cmim w=22u l=22u
+
 * bias output
 * 0.30 I into a diode at 150 nA/sq (IC 0.2, gm/ID 27, sizing tables,
 * section 4), and every nbias copy runs near that density.
@@ -217,16 +230,10 @@ xnb nbias nbias vss vss sg13_lv_nmos w=6u l=6u
 xm9  pdbias pg     vdd vdd sg13_lv_pmos w=1u   l=8u    ; a quarter of xm7
 xnpd pdbias pdbias vss vss sg13_lv_nmos w=1.5u l=6u    ; a quarter of xnb
 
-* supply-ramp holds
-* pcas starts low, so the cascodes conduct while the supply ramps, and pg
-* follows vdd, so the mirrors stay off until the injector turns them on.
-* pcas must stay below its final value until the core has settled, because
-* a high pcas pushes the mirrors towards triode and pg below its final
-* value. 46u x 46u does so at tt and 27 C, where 26u x 26u let the taps
-* overshoot by 3.6 % (core-only transient). 13u x 13u on pg is enough to
-* hold the mirrors off and lets pg follow the pair sooner (design failures,
-* section 1.11).
-xcpc pcas vss cap_cmim w=46u l=46u
+* supply-ramp hold
+* pg follows vdd, so the mirrors stay off until the injector turns them on.
+* 13u x 13u is enough to hold the mirrors off and lets pg follow the pair
+* sooner (design failures, section 1.11).
 xcpg pg   vdd cap_cmim w=13u l=13u
 
 * start-up

@@ -52,9 +52,10 @@ BIAS = [
     ("xnpd",  "nmos", 1.5,   6.0,  1,  "pdbias", "pdbias", "vss", "bias_n"),
     ("xsn",   "nmos", 12.0,  6.0,  2,  "sense", "nbias", "vss",  "bias_n"),
     ("xinj",  "nmos", 0.15,  20.0, 1,  "pg",    "sense", "dr1",  "bias_n"),
+    ("xpcs",  "nmos", 0.15,  10.0, 1,  "pcas",  "sense", "vss",  "bias_n"),
     ("xcd1",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
     ("xcd2",  "cmim", 27.0,  27.0, 1,  "dr1",   "vss",   None,   "bias_n"),
-    ("xcpc",  "cmim", 46.0,  46.0, 1,  "pcas",  "vss",   None,   "bias_n"),
+    ("xcpc",  "cmim", 22.0,  22.0, 1,  "pcas",  "vss",   None,   "bias_n"),
     ("xcpg",  "cmim", 13.0,  13.0, 1,  "pg",    "vdd",   None,   "bias_n"),
 ] + [
     (f"xpd_{pin}", "nmos", 1.0, 12.0, 1, pin, "pdbias", "vss", "bias_n")
