@@ -210,6 +210,11 @@ so its cases stay open in ``signoff/pending``.
      - serious
      - The ready block latches its delay, so a step up cannot restart it,
        and the cascoded comparator holds its hysteresis over the supply.
+       The PMOS cascodes' gate is biased by a weak sink from the start-up
+       instead of a large hold to vss, so it follows a supply step (design
+       failures, section 1.15). The flag holds at 0.9986 vdd or more at tt,
+       fast and cross; at slow and 0 C it is not yet valid when the step
+       bench reads it (R5.1).
      - ``supply_step_outside`` at -16 and 86 C, ``supply_step_inside`` at
        0 and 74 C
    * - R3.7
@@ -262,9 +267,8 @@ so its cases stay open in ``signoff/pending``.
    * - R3.13
      - The step criterion allowed a false alarm inside the window.
      - moderate
-     - The step rows hold the flag above 0.9 vdd inside the window. The
-       core's mirror gate is not yet held to vdd (reworked core, design
-       failures, section 1.5).
+     - The step rows hold the flag above 0.9 vdd inside the window, and
+       the core's cascode bias follows the step (see R3.6).
      - ``supply_step_inside`` at 0 and 74 C
    * - R3.14
      - The CI budget does not close at 80 s a trip run.
@@ -323,7 +327,8 @@ core is named.
      - A hot string of 117 unit pairs and a cold string of 150, each fed by
        a cascoded mirror. On the drawn core the taps move 0.051 to 0.080 %
        from 1.02 to 1.32 V at every corner. At the ff-wcs crossing the hot
-       tap moves 0.123 % (range crossings), which stays listed.
+       tap moves 0.123 % (range crossings), which stays listed after an
+       attempt with longer NMOS cascodes.
      - ``taps_over_supply`` (drawn core, every corner);
        ``function_corners`` at 95 and 125 C; ``crossings``, open
    * - R4.4
@@ -339,7 +344,11 @@ core is named.
        every pin leaking 1 GOhm to vdd the pins stay at 2.8 mV or less and
        the taps within 0.0001 % of 0000 on the drawn core. The timestep
        stops came from the comparator's start-up node, which swung to -6 V
-       in every power-up; a kit capacitor holds it inside the rails.
+       in every power-up; a kit capacitor holds it inside the rails. Most
+       of the rarer stops left came from the ready block's busy node, now
+       given a minimum MIM; the trim multiplexers' floating inner nodes
+       still stop 2 of 30 trim transients at slow during the ramp (design
+       failures, section 3.11).
      - ``open_bus_taps``, ``open_bus_pin``, ``pulldown_current`` (drawn
        core, every corner); ``timestep_stops`` lists the rare stops left
    * - R4.6
@@ -362,12 +371,14 @@ core is named.
    * - R5.1
      - An overshooting hot tap latches hot_ok at 74 C.
      - serious
-     - The start-up injects from ``pg`` into ``dr1``. At 65 C and above
-       the taps overshoot by 0.14 % or less at tt, slow and fast and by
-       0.21 to 0.41 % at cross, and no run latches hot_ok. Colder, they
-       overshoot by up to 48.7 % (fast, -40 C), and they settle in 3.9 to
-       15.7 us against 5 us, so the flag is valid at 25.2 us at slow and
-       0 C (power-up bench, every corner). The longest window pulse
+     - The start-up injects from ``pg`` into ``dr1``, and the PMOS
+       cascodes' gate is biased by a weak sink on the start-up's sense node
+       with a 0.5 pF hold. The taps overshoot by 0.10 % or less at tt, slow
+       and cross at every temperature and at fast from 27 C up, and no run
+       latches hot_ok. At fast they overshoot by 39.2 % (-40 C) to 14.8 %
+       (0 C), and every corner settles in 5.6 to 16.6 us against 5 us, so
+       the flag is valid at 25.9 us at slow and 0 C (power-up bench, every
+       corner; design failures, section 1.16). The longest window pulse
        (5.75 us, tt, 86 C) stays under the shortest delay.
      - ``core_powerup_overshoot``, ``core_powerup_settle``, ``startup`` and
        ``startup_spare``, open; ``window_pulse``, ``powerup_flag_low``

@@ -404,6 +404,27 @@ as the core stands (0.822 % with the ng sense of section 1.11), still above
 0.7 %. The pair and M4 against M3 are left, and both add gate area on
 ``ng`` or ``pg`` that the power-up cannot spare yet.
 
+A third attempt doubled the pair alone (M1 two units, M2 sixteen) and read
+0.847 % on the same bench. Turning the kit's mismatch off (mm_ok=0) on every
+device outside one group (30 samples, tt) then split the 0.82 % of the core
+as follows: pair 0.42 %, M3 against M4 0.48 %, hot string mirror 0.28 %,
+resistors 0.29 % (R1 alone 0.20 %), cascodes and their bias 0.18 %, every
+other device under 0.01 %. M3 is the diode of every mirror, so its threshold
+error moves the string currents as well as the pair's current ratio, and M3
+against M4 counts about twice the hand figure.
+
+A fourth attempt ran both core branches at 2 I with the same current
+densities (M1 two units, M2 sixteen, M3 and M4 two units each, R1 as 13 unit
+pairs, the source resistor three units, and the cascodes, follower and
+dominant pole doubled). It read 0.76 %, split as pair 0.38 %, M3 against M4
+0.34 %, hot string mirror 0.28 %, resistors 0.22 % and cascodes 0.11 %. The
+hot ratio was 1.1744 (tt) and 1.1780 (cross), the taps rose by 6 %, and the
+power-up at slow and 0 C did not change (t_valid 25.5 us, settling 14.4 us).
+It still missed 0.7 % and added about 2300 um2 of pair, so it was not taken.
+With mismatch on the pair or the mirrors alone, one or two of the 30 samples
+stopped in the operating point ("timestep too small" on a trim pin), while
+every full mismatch sample solved.
+
 1.13 Trip bench steps and trim settling after the tap re-centring
 -----------------------------------------------------------------
 
