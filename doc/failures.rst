@@ -496,14 +496,15 @@ Variant                                        Step, tt 74 C   Power-up,        
                                                taps -17 %                        15.7 us
 switch 0.3u x 1u to vss on sense, no hold      flag held,      38 %, 18.7 us     slow -40 C
                                                taps -2.5 %     (oscillates)      19.1 us
-the same, ``xsb`` and ``xpb`` four times wider                 39 %, 10.2 us
+the same, ``xsb`` and ``xpb`` four times                       39 %, 10.2 us
+wider
 sink 0.15u x 40u, no hold                                      53 %, 6.6 us      fast 74 C
                                                                                  hot_ok latched
 sink 0.15u x 10u, no hold                      flag held,      39 %, 5.5 us      tt 125 C 4.2 %,
                                                taps -2.5 %                       fast 125 C 24 %
 sink 0.15u x 10u, 18u x 18u hold               flag held,      39 %, 5.8 us      tt 125 C 0.0 %,
                                                taps -3.2 %                       fast 125 C 0.01 %
-sink 0.15u x 10u, 22u x 22u hold (landed)       flag held       39 %, 5.9 us      tt 125 C 0.00 %,
+sink 0.15u x 10u, 22u x 22u hold (landed)      flag held       39 %, 5.9 us      tt 125 C 0.00 %,
                                                                                  fast 125 C 0.01 %
 =============================================  ==============  ================  ===============
 
@@ -586,8 +587,8 @@ the same, injector 0.3u x 20u                          28 %, 4.3 us      12 %, 4
 copy of M1 at 1.5, on src, injector 0.3u x 20u         23 %, 5.3 us      6.1 %, 3.6 us     13.5 us
 copy of M1 at 1, on src, three units of source         0.00 %, 7.5 us                      14.7 us
 resistor
-mirror copy and M1 copy alone, ``xsn`` and ``xpu``     sense rose only after 3 to 5 us,    18.0 us
-removed, pull-up three 0.15u x 40u in series
+mirror copy and M1 copy alone, ``xsn`` and ``xpu``     sense rose only   sense rose only   18.0 us
+removed, pull-up three 0.15u x 40u in series           after 3 to 5 us   after 3 to 5 us
 =====================================================  ================  ================  ================
 
 With the copy of M1 on ``src`` the loop bench read the M1 loop's DC gain
@@ -668,6 +669,99 @@ earlier or later release gave without overshoot at fast and -40 C. The
 slow mode is the charge of ``dr1`` (2.2 pF) and of ``pg`` through a diode
 conductance of a few uS, stretched by the beta multiplier's loop gain of
 0.60 (loop bench, every corner).
+
+1.17 Pre-charge clamp on ``dr1`` (not kept)
+-------------------------------------------
+
+A clamp was tried that charges ``dr1`` from vdd to just below its settled
+value and then turns off. An NMOS follower (drain vdd, source ``dr1``) has
+its gate on a replica stack fed from vdd by a 0.15u x 40u PMOS with its
+gate at vss. The stack copies ``ng``'s path in weak inversion: a diode like
+M1 (l = 4u), a diode like the follower ``xsf`` (l = 0.13u) and a wide diode
+like the clamp (l = 2u), whose width sets how much the clamp leaks once the
+core runs. With the 20u x 2u replica diode (second clamp row below) and
+without the source lift, the replica of ``dr1`` sat 44 mV below its settled
+value at fast and -40 C and 97 mV below at slow and -40 C (1.08 V). The
+settled values of ``dr1`` are 0.73, 0.63 and 0.55 V at -40 C at slow, tt
+and fast.
+
+Core-only transients (mid-scale codes, 100 fF on each tap, a 1 us supply
+ramp) gave the following. Each figure is the worst overshoot of the two
+taps and their 1 % settling from the start of the ramp.
+
+=====================================================  ================  ================  ================
+Variant                                                slow, -40 C       fast, -40 C       other
+=====================================================  ================  ================  ================
+core of section 1.16                                   0.001 %, 16.3 us  46.8 %, 5.5 us    slow 0 C 13.5 us,
+                                                                                           fast 0 C 20.6 %
+clamp 4u x 2u on a 1u x 2u replica diode               core off,         192 %, 6.1 us
+                                                       ``dr1`` held at
+                                                       0.76 V
+clamp 0.3u x 2u on a 20u x 2u replica diode            20.9 %, 12.9 us   80.9 %, 3.7 us    slow 0 C 11.8 us,
+                                                                                           fast 0 C 36.7 %
+the same, injector from ``pg`` to vss                  137 %, 5.9 us     163 %, 5.5 us
+the same, injector from ``pg`` to vss, 0.15u x 80u     25 %, 9.4 us      51 %, 5.3 us
+the same, injector from ``pg`` into ``ng``             133 %, 10.1 us    169 %, 4.9 us
+the same, injector 0.15u x 40u into ``dr1``            64 %, 27.4 us     63 %, 6.4 us
+the same, no injector                                  core off          0.000 %, 10.4 us
+replica without the M1 copy (clamp to about            0.003 %, 15.5 us  57.6 %, 5.0 us    slow 0 C 12.9 us,
+``dr1`` less ``ng``)                                                                       fast 0 C 25.6 %
+clamp 0.3u x 2u, injector from ``pg`` into ``vcas``    0.000 %, 15.0 us  11.3 %, 7.5 us    slow 0 C 14.7 us,
+                                                                                           fast 0 C 0.000 %
+the same, injector 0.15u x 40u                         0.000 %, 16.6 us  2.6 %, 8.2 us
+injector into ``vcas``, no clamp                       0.031 %, 33.2 us  0.000 %, 11.3 us
+clamp 2u x 2u on 40u x 2u, injector into ``vcas``      14.8 %, 10.0 us   38.6 %, 6.2 us
+(taps 0.45 % high once settled at fast, -40 C)
+the same, injector 0.15u x 40u, M1 copy twice as wide  9.0 %, 12.2 us    25.2 %, 7.2 us
+clamp gated off by the sense node until release,       timestep too      47.3 %, 5.8 us
+injector of the core                                   small at 11.8 us
+the same, injector 0.15u x 40u                         not finished      1.1 %, 8.1 us
+                                                       in 14 minutes
+=====================================================  ================  ================  ================
+
+A second clamp on ``pg`` was added to the same stack: a PMOS follower from
+``pg`` to vss on a replica of a mirror diode and of itself. Without the
+injector it overshot by 0.001 % or less at slow and fast and -40 C, but
+settled in 13.1 to 28.2 us at slow and 6.2 to 9.9 us at fast, and every
+sizing that settled sooner than the core of section 1.16 also pulled ``pg``
+below its settled value and moved the taps by 0.5 to 20 %. Widening the
+``vcas1`` leg (``xm8``, ``xp8`` and ``xcb1`` four times) fed more current
+into ``c2`` and lowered the taps by 24 %.
+
+Two variants were run on the power-up bench (``signoff sim
+signoff/lastemp_guard.toml powerup``) with the following result.
+
+=====================================================  ================  ================  ================
+Variant                                                Corner, temp      Overshoot,        t_valid
+                                                                         settling
+=====================================================  ================  ================  ================
+clamp 0.3u x 2u, injector of the core                  slow, -40 C       13.7 %, 17.1 us   17.1 us
+                                                       slow, 0 C         0.071 %, 13.8 us  24.7 us
+                                                       slow, 27 C        0.063 %, 13.1 us  19.1 us
+                                                       fast, -40 C       62.5 %, 6.8 us    6.8 us
+clamp 0.3u x 2u, injector into ``vcas``                slow, 0 C         0.071 %, 16.1 us  27.2 us
+                                                       fast, -40 C       14.5 %, 7.7 us    7.7 us
+=====================================================  ================  ================  ================
+
+The clamp removes most of the charge deficit of ``dr1`` but not the slow
+start. At slow and -40 C the settled ``dr1`` (0.73 V) lies above the
+settled ``pg`` (0.63 V), so once ``dr1`` is pre-charged the injector from
+``pg`` into ``dr1`` can no longer pull ``pg`` down, and ``pg`` carries
+about 750 um2 of mirror gates. Injecting into vss, ``ng`` or ``vcas``
+instead has no end point of its own and overshot, or crawled when made
+weaker. The M1 cascode bias ``vcas1`` comes from a one-fourteenth mirror
+copy and reached its settled value only after 6 to 10 us at slow and -40 C
+in every variant whose waveforms were read. Pre-charged ``dr1`` also
+overfilled at fast and -40 C, because the injector still runs until the
+``nbias`` copy releases it. The flag at slow and 0 C still follows the taps
+about 11 us after their 1 % settling, so the clamp brought t_valid there
+from 25.8 to 24.7 us only. With the injector into ``vcas`` the flag also
+rose to 1.10 V before t_valid at slow and 0 C. No variant met the overshoot
+row at fast and -40 C together with the slow rows, and the one nearest
+(slow and 27 C at 19.1 us) broke the overshoot at slow and -40 C (13.7 %
+against 0.001 %), so the core keeps the start-up of section 1.16. Bringing
+the slow corner in needs ``pg``, ``dr1`` and ``vcas1`` pre-charged
+together, with end points that do not pull the settled core.
 
 2. Comparator
 =============
