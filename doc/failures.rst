@@ -681,7 +681,9 @@ M1 (l = 4u), a diode like the follower ``xsf`` (l = 0.13u) and a wide diode
 like the clamp (l = 2u), whose width sets how much the clamp leaks once the
 core runs. With the 20u x 2u replica diode (second clamp row below) and
 without the source lift, the replica of ``dr1`` sat 44 mV below its settled
-value at fast and -40 C and 97 mV below at slow and -40 C (1.08 V). The
+value at fast and -40 C and 97 mV below at slow and -40 C (1.08 V). Once
+the core had settled at 80 C and 1.32 V, that clamp carried 43 pA at tt and
+4 pA at ss with bcs passives (operating point), under 0.01 % of I. The
 settled values of ``dr1`` are 0.73, 0.63 and 0.55 V at -40 C at slow, tt
 and fast.
 
