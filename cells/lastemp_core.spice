@@ -101,6 +101,26 @@ xl2a vdd vss b2 b2n m1a m1b m2a lastemp_mux2
 xl2b vdd vss b2 b2n m1c m1d m2b lastemp_mux2
 
 xl3  vdd vss b3 b3n m2a m2b out lastemp_mux2
+
+* gate holds on the inner nodes
+* With every switch off while the supply ramps, the inner nodes carry only
+* about 0.1 fF of junction, and power-up transients stopped on them with a
+* timestep too small (design failures, section 3.11). A minimum-length gate
+* of 0.6 um on each, to vss or vdd, gives them about 1 fF.
+xkm0a vss m0a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xkm0b vdd m0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkm0c vss m0c vss vss sg13_lv_nmos w=0.6u l=0.13u
+xkm0d vdd m0d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkm0e vss m0e vss vss sg13_lv_nmos w=0.6u l=0.13u
+xkm0f vdd m0f vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkm0g vss m0g vss vss sg13_lv_nmos w=0.6u l=0.13u
+xkm0h vdd m0h vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkm1a vss m1a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xkm1b vdd m1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkm1c vss m1c vss vss sg13_lv_nmos w=0.6u l=0.13u
+xkm1d vdd m1d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkm2a vss m2a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xkm2b vdd m2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends lastemp_mux16
 
 * ------------------------------------------------------------------------------

@@ -1246,6 +1246,16 @@ trim, 10.3 us                          1       0
 flip of a cold fine sweep              2       0
 =====================================  ======  =====
 
+The next clean-clone run of every row then stopped the power-up bench at tt
+and -16 C 0.32 us into the supply ramp, in the power-up after the trim, and
+signoff counts an aborted analysis in a deck's log as a failed run even where
+the deck runs the transient again. The trim multiplexers' 14 inner nodes,
+which float with every switch off while the supply ramps, now each carry a
+minimum-length gate of 0.6 um (an NMOS to vss or a PMOS to vdd, about 1 fF,
+``xkm0a`` to ``xkm2b``). The same deck then ran through, as it did with the
+1.2u x 1.2u MIM of the search above, and the drawn core keeps DRC and LVS
+clean with the gates placed in the multiplexer rows.
+
 The stops in the supply ramp come from the core's trim multiplexer. At
 0.33 V the bit buffers have not resolved, every transmission gate is off,
 and the multiplexer's inner nodes float on leakage at 0.17 to 0.20 V while

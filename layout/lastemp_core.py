@@ -71,6 +71,7 @@ PORTS = ["vdd", "vss", "tc0", "tc1", "tc2", "tc3", "th0", "th1", "th2", "th3",
 
 PAIR_W, PAIR_L, PAIR_FINGERS = 64.0, 4.0, 8
 SWITCH_W, SWITCH_L           = 0.3, 0.13
+HOLD_W, HOLD_L               = 0.6, 0.13
 BUFFER_WN, BUFFER_WP         = 0.3, 0.6
 RES_W, RES_L                 = 2.0, 11.0
 STRINGS                      = [("h", HOT_UNITS), ("c", COLD_UNITS)]
@@ -520,12 +521,13 @@ def decoder(prefix, pins, taps, output):
     slots = []
     for bit, pin in enumerate(pins):
         b, bn = f"{prefix}b{bit}", f"{prefix}b{bit}n"
-        slots.append((("nmos", f"{prefix}buf{bit}_n1", BUFFER_WN, bn, pin, "vss"),
-                      ("pmos", f"{prefix}buf{bit}_p1", BUFFER_WP, bn, pin, "vdd")))
-        slots.append((("nmos", f"{prefix}buf{bit}_n2", BUFFER_WN, b, bn, "vss"),
-                      ("pmos", f"{prefix}buf{bit}_p2", BUFFER_WP, b, bn, "vdd")))
+        slots.append((("nmos", f"{prefix}buf{bit}_n1", BUFFER_WN, SWITCH_L, bn, pin, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p1", BUFFER_WP, SWITCH_L, bn, pin, "vdd")))
+        slots.append((("nmos", f"{prefix}buf{bit}_n2", BUFFER_WN, SWITCH_L, b, bn, "vss"),
+                      ("pmos", f"{prefix}buf{bit}_p2", BUFFER_WP, SWITCH_L, b, bn, "vdd")))
 
     level_nets = list(taps)
+    inner = []
     for level in range(4):
         sel, seln = f"{prefix}b{level}", f"{prefix}b{level}n"
         merged = []
@@ -533,12 +535,18 @@ def decoder(prefix, pins, taps, output):
             name = f"{prefix}mux{level}_{k // 2}"
             in0, in1 = level_nets[k], level_nets[k + 1]
             out = output if level == 3 else f"{prefix}m{level}_{k // 2}"
-            slots.append((("nmos", f"{name}_n0", SWITCH_W, in0, seln, out),
-                          ("pmos", f"{name}_p0", SWITCH_W, in0, sel, out)))
-            slots.append((("nmos", f"{name}_n1", SWITCH_W, in1, sel, out),
-                          ("pmos", f"{name}_p1", SWITCH_W, in1, seln, out)))
+            slots.append((("nmos", f"{name}_n0", SWITCH_W, SWITCH_L, in0, seln, out),
+                          ("pmos", f"{name}_p0", SWITCH_W, SWITCH_L, in0, sel, out)))
+            slots.append((("nmos", f"{name}_n1", SWITCH_W, SWITCH_L, in1, sel, out),
+                          ("pmos", f"{name}_p1", SWITCH_W, SWITCH_L, in1, seln, out)))
             merged.append(out)
         level_nets = merged
+        inner += merged if level < 3 else []
+
+    # gate holds on the inner nodes, an nmos and a pmos a slot
+    for k in range(0, len(inner), 2):
+        slots.append((("nmos", f"{prefix}hold{k}", HOLD_W, HOLD_L, "vss", inner[k], "vss"),
+                      ("pmos", f"{prefix}hold{k + 1}", HOLD_W, HOLD_L, "vdd", inner[k + 1], "vdd")))
     return slots
 
 
@@ -555,8 +563,8 @@ def decoder_rows(kit, prefix, pins, taps, output, nmos_below, ntaps=True):
             if ntaps:
                 prow.add(tap(kit, f"{prefix}ntap{index}", "ntap1", "vdd"), x=x + 0.9)
             x += tap_pitch
-        for row, shift, (kind, name, w, drain, gate, source) in zip((nrow, prow), (0.0, p_shift), slot):
-            row.add(mos(kit, name, kind, w, SWITCH_L, drain, gate, source), x=x + shift)
+        for row, shift, (kind, name, w, l, drain, gate, source) in zip((nrow, prow), (0.0, p_shift), slot):
+            row.add(mos(kit, name, kind, w, l, drain, gate, source), x=x + shift)
         x += slot_pitch
     nrow.add(tap(kit, f"{prefix}ptap_end", "ptap1", "vss"), x=x)
     if ntaps:
