@@ -84,7 +84,7 @@ def selected(slots, code, output):
                 if device[0] == "nmos" and "mux" in device[1]]
     net = output
     for _ in range(4):
-        (drain,) = [d for _, _, _, d, gate, source in switches if source == net and gates[gate]]
+        (drain,) = [d for _, _, _, _, d, gate, source in switches if source == net and gates[gate]]
         net = drain
     return net
 
@@ -97,7 +97,16 @@ def test_cold_code_selects_its_tap(code):
 
 def test_decoder_device_count():
     slots = core.decoder("h", ["th0", "th1", "th2", "th3"], core.HOT_TAPS, "tap_hot")
-    assert len(slots) == 4 * 2 + 15 * 2
+    assert len(slots) == 4 * 2 + 15 * 2 + 7
+
+
+def test_every_inner_node_has_one_hold_gate():
+    slots = core.decoder("h", ["th0", "th1", "th2", "th3"], core.HOT_TAPS, "tap_hot")
+    devices = [device for pair in slots for device in pair]
+    inner = {device[6] for device in devices if "mux" in device[1]} - {"tap_hot"}
+    holds = [device[5] for device in devices if "hold" in device[1]]
+    assert len(inner) == 14
+    assert sorted(holds) == sorted(inner)
 
 
 def test_hot_code_zero_is_the_top_tap():
