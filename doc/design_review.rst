@@ -346,9 +346,10 @@ core is named.
        stops came from the comparator's start-up node, which swung to -6 V
        in every power-up; a kit capacitor holds it inside the rails. Most
        of the rarer stops left came from the ready block's busy node, now
-       given a minimum MIM; the trim multiplexers' floating inner nodes
-       still stop 2 of 30 trim transients at slow during the ramp (design
-       failures, section 3.11).
+       given a minimum MIM, and the trim multiplexers' inner nodes, which
+       float during the supply ramp, carry a minimum-length gate each.
+       About one trip run in eight still runs a transient again after a
+       stop (design failures, section 3.11).
      - ``open_bus_taps``, ``open_bus_pin``, ``pulldown_current`` (drawn
        core, every corner); ``timestep_stops`` lists the rare stops left
    * - R4.6
@@ -373,9 +374,9 @@ core is named.
      - serious
      - The start-up injects from ``pg`` into ``dr1``, and the PMOS
        cascodes' gate is biased by a weak sink on the start-up's sense node
-       with a 0.5 pF hold. The taps overshoot by 0.10 % or less at tt, slow
+       with a 22u x 22u hold. The taps overshoot by 0.10 % or less at tt, slow
        and cross at every temperature and at fast from 27 C up, and no run
-       latches hot_ok. At fast they overshoot by 39.2 % (-40 C) to 14.8 %
+       latches hot_ok. At fast they overshoot by 38.8 % (-40 C) to 14.4 %
        (0 C), and every corner settles in 5.6 to 16.6 us against 5 us, so
        the flag is valid at 25.9 us at slow and 0 C (power-up bench, every
        corner; design failures, section 1.16). The longest window pulse

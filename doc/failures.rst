@@ -1256,6 +1256,12 @@ minimum-length gate of 0.6 um (an NMOS to vss or a PMOS to vdd, about 1 fF,
 1.2u x 1.2u MIM of the search above, and the drawn core keeps DRC and LVS
 clean with the gates placed in the multiplexer rows.
 
+In the clean-clone run of every row that followed (commit 7fd53fc) every
+deck bench ran through, and 20 of the 162 trip runs ran one transient again
+after a stop (``tran_retries``): 13 trim transients, of which 3 stopped in
+the supply ramp and 10 between 2.7 and 14.5 us, and 7 cold fine sweeps. The
+cause of those is open.
+
 The stops in the supply ramp come from the core's trim multiplexer. At
 0.33 V the bit buffers have not resolved, every transmission gate is off,
 and the multiplexer's inner nodes float on leakage at 0.17 to 0.20 V while

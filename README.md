@@ -39,44 +39,44 @@ The whole-circuit figures below come from the schematic, in
 fast and cross, where cross is ss devices with bcs passives at 1.08 V and
 125 C). The drawn core's figures come from its extracted layout in
 `signoff run signoff/lastemp_core.toml`. Both runs are those that `.ci/run`
-made on a clean clone of commit 4b4bdf5 (both verdicts `SIGNOFF OPEN`). Every row that
+made on a clean clone of commit 7fd53fc (both verdicts `SIGNOFF OPEN`). Every row that
 is not met stands in `signoff/pending` with its reason, and the model rows
 have no bench yet.
 
 | Figure | Value | Limit | Row (run) |
 |---|---|---|---|
-| Trimmed trip error, worst of cold and hot | 0.85 to 2.35 C, worst at cross | 5 C (stretch 3 C) | `trip_trimmed`, every corner, schematic |
+| Trimmed trip error, worst of cold and hot | 0.85 to 2.35 C, worst at fast | 5 C (stretch 3 C) | `trip_trimmed`, every corner, schematic |
 | Trimmed trip error at 1.08 and 1.32 V, trimmed at 1.2 V | 0.85 to 2.35 C | 5 C | `trip_trimmed_supply`, every corner, schematic |
 | Hysteresis, smaller of the two | 3.0 to 3.3 C | 2 C | `hysteresis`, `hysteresis_supply`, every corner, schematic |
-| Hysteresis in every mismatch sample at 1.08 V | 2.4 to 3.7 C | 2 C | `hysteresis_mismatch`, 120 samples, schematic |
-| Untrimmed trip error, mean plus and minus 3 sigma | cold -6.8 to +7.1 C, hot -9.0 to +5.4 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples, schematic |
+| Hysteresis in every mismatch sample at 1.08 V | 2.5 to 3.6 C | 2 C | `hysteresis_mismatch`, 120 samples, schematic |
+| Untrimmed trip error, mean plus and minus 3 sigma | cold -6.8 to +7.0 C, hot -9.3 to +5.5 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples, schematic |
 | Trimmed flag at -40, 27, 125 C, mismatch samples at 1.08 V | correct in every sample | all 120 | `flag_trimmed_mismatch`, every corner, schematic |
 | Chosen codes, smallest distance from 0 and 15 | 4 | 1 | `trim_code_margin`, every corner, 30 samples at 1.08 V |
-| Code law, worst deviation from one-unit steps | 0.0003 to 0.028 % | 0.1 % | `code_law`, every corner, schematic |
-| Trim readings, late movement in their slot | 0.0015 to 0.017 % | 0.02 % | `trim_settled`, every corner, schematic |
+| Code law, worst deviation from one-unit steps | 0.0004 to 0.033 % | 0.1 % | `code_law`, every corner, schematic |
+| Trim readings, late movement in their slot | 0.0016 to 0.018 % | 0.02 % | `trim_settled`, every corner, schematic |
 | Window at an open-bus code 0000 | cold 3.75 to 6.65 C, hot 51.05 to 54.85 C | inside -10 to 80 C | `trip_open_cold`, `trip_open_hot`, every corner, schematic |
-| Flag valid after a 1 us supply ramp | 4.8 to 25.2 us, latest at slow and 0 C | 20 us | `startup`, 28 points, schematic; open |
+| Flag valid after a 1 us supply ramp | 5.6 to 25.9 us, latest at slow and 0 C | 20 us | `startup`, 28 points, schematic; open |
 | Supply power, settled | 8.50 uW | 16 uW | `power`, tt, schematic |
 | Trimmed flag and comparator states after power-up | correct at 7 of 7 temperatures at tt, 28 of 28 over the corners | all | `function_typical`, `function_corners`, schematic |
-| Flag before valid, outside the window | 15 to 39 mV | 0.108 V | `powerup_flag_low`, 24 points, schematic |
-| Taps' overshoot and 1 % settling after a supply ramp | 0.011 to 48.7 %, 3.9 to 15.7 us | 0.3 %, 5 us | `core_powerup_overshoot`, `core_powerup_settle`, schematic; open |
-| Longest window pulse at power-up | 5.76 us (tt, 86 C) | 5.8 us | `window_pulse`, 40 points, schematic |
-| Ready delay over -40 to 125 C | 5.92 to 9.02 us | 5.8 to 11 us | `ready_delay_min`, `ready_delay_max`, every corner, schematic |
+| Flag before valid, outside the window | 15 to 37 mV | 0.108 V | `powerup_flag_low`, 24 points, schematic |
+| Taps' overshoot and 1 % settling after a supply ramp | up to 38.8 % (fast, -40 C), 5.6 to 16.6 us | 0.3 %, 5 us | `core_powerup_overshoot`, `core_powerup_settle`, schematic; open |
+| Longest window pulse at power-up | 5.75 us (tt, 86 C) | 5.8 us | `window_pulse`, 40 points, schematic |
+| Ready delay over -40 to 125 C | 6.02 to 9.06 us | 5.8 to 11 us | `ready_delay_min`, `ready_delay_max`, every corner, schematic |
 | Supply monitor's rising threshold, 3 sigma, VREF 1 % high | 1.074 to 1.075 V | 1.08 V | `supply_threshold`, every corner, schematic |
 | Flag with a window comparator's bias held off | 11 uV or less | 0.108 V | `flag_low_bias_off`, -40 and 125 C, schematic |
 | Flag through a 200 us supply ramp | 40 mV or less, ending in the right state | 0.108 V | `flag_low_slow_ramp`, `slow_ramp_end_state`, schematic |
-| Flag through 0.24 V supply steps | 4.4e-4 vdd outside; inside the flag falls after the step down | 0.1 / 0.9 vdd | `supply_step_outside`, `supply_step_inside` (open), schematic |
-| Phase margin of the core's loops | 57.6 to 64.0 degrees | 45 degrees | `stability`, every corner, schematic |
+| Flag through 0.24 V supply steps | 3.1e-4 vdd outside; inside 0.9986 vdd or more, except slow and 0 C, where the flag is not yet valid | 0.1 / 0.9 vdd | `supply_step_outside`, `supply_step_inside` (open), schematic |
+| Phase margin of the core's loops | 57.6 to 64.1 degrees | 45 degrees | `stability`, every corner, schematic |
 | Hot tap, 80 C over 27 C | 1.1736 to 1.1775 | 1.17148 to 1.17853 | `hot_ratio`, every corner, extracted core |
-| Taps over the supply, 1.02 to 1.32 V | 0.051 to 0.080 % | 0.1 % | `taps_over_supply`, every corner, extracted core |
+| Taps over the supply, 1.02 to 1.32 V | 0.051 to 0.082 % | 0.1 % | `taps_over_supply`, every corner, extracted core |
 | Open trim bus leaking 1 GOhm to vdd | pins 2.8 mV or less, taps within 0.0001 % of 0000 | 0.108 V, 0.2 % | `open_bus_pin`, `open_bus_taps`, every corner, extracted core |
-| Mirror sigma over mean, hot tap at 27 C | 0.80 % | 0.7 % | `mirror_sigma`, tt, 30 samples, extracted core; open |
-| Drawn core | 119,870 um2, DRC clean, LVS match | | `lastemp_core.toml` |
+| Mirror sigma over mean, hot tap at 27 C | 0.85 % | 0.7 % | `mirror_sigma`, tt, 30 samples, extracted core; open |
+| Drawn core | 114,375 um2, DRC clean, LVS match | | `lastemp_core.toml` |
 
 Each trip edge is the end of a branch followed in 2 C steps and refined in
 0.1 C steps from the exact solution of its last coarse point, so it is known
-to 0.05 C. That `.ci/run` took 1068 s of wall time on 8 cores, of which the
-whole-circuit rows took 994 s.
+to 0.05 C. That `.ci/run` took 1486 s of wall time on 8 cores, of which the
+whole-circuit rows took 1395 s.
 
 ## Use
 
