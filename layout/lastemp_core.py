@@ -541,7 +541,8 @@ def decoder(prefix, pins, taps, output):
                           ("pmos", f"{name}_p1", SWITCH_W, SWITCH_L, in1, seln, out)))
             merged.append(out)
         level_nets = merged
-        inner += merged if level < 3 else []
+        if level < 3:
+            inner += merged
 
     # gate holds on the inner nodes, an nmos and a pmos a slot
     for k in range(0, len(inner), 2):
