@@ -49,7 +49,7 @@ have no bench yet.
 | Trimmed trip error at 1.08 and 1.32 V, trimmed at 1.2 V | 0.85 to 2.35 C | 5 C | `trip_trimmed_supply`, every corner, schematic |
 | Hysteresis, smaller of the two | 3.0 to 3.3 C | 2 C | `hysteresis`, `hysteresis_supply`, every corner, schematic |
 | Hysteresis in every mismatch sample at 1.08 V | 2.5 to 3.6 C | 2 C | `hysteresis_mismatch`, 120 samples, schematic |
-| Untrimmed trip error, mean plus and minus 3 sigma | cold -6.8 to +7.0 C, hot -9.3 to +5.5 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples, schematic |
+| Untrimmed trip error at mid-scale code 8, mean plus and minus 3 sigma | cold -6.8 to +7.0 C, hot -9.3 to +5.5 C | 20 C | `trip_untrimmed_cold` and `_hot`, tt, 30 samples, schematic |
 | Trimmed flag at -40, 27, 125 C, mismatch samples at 1.08 V | correct in every sample | all 120 | `flag_trimmed_mismatch`, every corner, schematic |
 | Chosen codes, smallest distance from 0 and 15 | 4 | 1 | `trim_code_margin`, every corner, 30 samples at 1.08 V |
 | Code law, worst deviation from one-unit steps | 0.0004 to 0.033 % | 0.1 % | `code_law`, every corner, schematic |
@@ -72,6 +72,10 @@ have no bench yet.
 | Open trim bus leaking 1 GOhm to vdd | pins 2.8 mV or less, taps within 0.0001 % of 0000 | 0.108 V, 0.2 % | `open_bus_pin`, `open_bus_taps`, every corner, extracted core |
 | Mirror sigma over mean, hot tap at 27 C | 0.85 % | 0.7 % | `mirror_sigma`, tt, 30 samples, extracted core; open |
 | Drawn core | 114,375 um2, DRC clean, LVS match | | `lastemp_core.toml` |
+
+The trim is made once at 27 C and 1.2 V. For each tap the code is the one
+whose tap voltage lies nearest (VREF - 2.9 mV) x 1.1370 for the cold tap and
+(VREF + 3.7 mV) x 0.8510 for the hot tap, with VREF read at its pin.
 
 Each trip edge is the end of a branch followed in 2 C steps and refined in
 0.1 C steps from the exact solution of its last coarse point, so it is known
